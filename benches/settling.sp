@@ -20,7 +20,8 @@ xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 cload vout 0 20p
 
 .control
-save v(vout) v(xdut.xcore.load) v(xdut.xcore.s1) v(xdut.xcore.xsteer1.gl) v(xdut.xcore.xsteer1.gd)
+* every source's drain, and the gates of a thermometer and the smallest binary source
+save v(vout) v(xdut.xcore.load) v(xdut.xcore.s0) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.s4) v(xdut.xcore.s5) v(xdut.xcore.s6) v(xdut.xcore.s7) v(xdut.xcore.s8) v(xdut.xcore.s9) v(xdut.xcore.s10) v(xdut.xcore.s11) v(xdut.xcore.s12) v(xdut.xcore.s13) v(xdut.xcore.s14) v(xdut.xcore.s15) v(xdut.xcore.s16) v(xdut.xcore.s17) v(xdut.xcore.s18) v(xdut.xcore.xsteer1.gl) v(xdut.xcore.xsteer1.gd) v(xdut.xcore.xsteer18.gl) v(xdut.xcore.xsteer18.gd)
 tran 2n 10u
-wrdata settling.txt v(vout) v(xdut.xcore.load) v(xdut.xcore.s1) v(xdut.xcore.xsteer1.gl) v(xdut.xcore.xsteer1.gd)
+wrdata settling.txt v(vout) v(xdut.xcore.load) v(xdut.xcore.s0) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.s4) v(xdut.xcore.s5) v(xdut.xcore.s6) v(xdut.xcore.s7) v(xdut.xcore.s8) v(xdut.xcore.s9) v(xdut.xcore.s10) v(xdut.xcore.s11) v(xdut.xcore.s12) v(xdut.xcore.s13) v(xdut.xcore.s14) v(xdut.xcore.s15) v(xdut.xcore.s16) v(xdut.xcore.s17) v(xdut.xcore.s18) v(xdut.xcore.xsteer1.gl) v(xdut.xcore.xsteer1.gd) v(xdut.xcore.xsteer18.gl) v(xdut.xcore.xsteer18.gd)
 .endc

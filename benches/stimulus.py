@@ -7,8 +7,9 @@ SOURCES = 19
 BINARY_FIRST = 15
 
 # whole-circuit sequence: every thermometer source turns on, the major carry is
-# crossed both ways, and the binary sources toggle
-SEQUENCE = (16, 32, 48, 64, 80, 96, 112, 128, 127, 144, 160, 176, 192, 208, 224, 240, 255, 31, 17)
+# crossed both ways, and the last four steps hand each binary source over to the
+# next larger one (17, 18, 20, 24), so a swapped binary enable moves a step by 2 LSB
+SEQUENCE = (16, 32, 48, 64, 80, 96, 112, 128, 127, 144, 160, 176, 192, 208, 224, 240, 255, 31, 17, 18, 20, 24)
 FIRST_CHANGE_NS = 2010
 HOLD_NS = 3000
 EDGE_NS = 1

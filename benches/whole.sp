@@ -81,6 +81,6 @@ cload vout 0 20p
 
 .control
 save v(vout) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 5n 59u
+tran 5n 68u
 wrdata whole.txt v(vout) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

@@ -68,6 +68,19 @@ def sequence_error(codes, levels, lsb):
     return float(np.max(np.abs(levels - line)) / lsb)
 
 
+def step_error(codes, levels, lsb, widest=16):
+    """Worst error, in LSB, of the steps between consecutive settled levels no more than widest codes apart."""
+    codes, levels = _vectors(codes, levels, least=2)
+    if lsb <= 0:
+        raise MeasureError("the LSB must be positive")
+    steps = np.diff(codes)
+    near = (np.abs(steps) <= widest) & (steps != 0)
+    if not near.any():
+        raise MeasureError(f"no two consecutive codes lie within {widest} codes of each other")
+    errors = np.diff(levels)[near] / lsb - steps[near]
+    return float(np.max(np.abs(errors)))
+
+
 def settling_time(time, signal, start, tolerance, final=None):
     """Time from start until the signal stays within tolerance of its final value.
 

@@ -66,25 +66,31 @@ DRAIN_WINDOW_S = 300e-9
 
 
 def settling(folder):
-    data = read_table(folder / "settling.txt", 10)
-    time, vout, drain, load_gate, dump_gate = data[:, 0], data[:, 1], data[:, 5], data[:, 7], data[:, 9]
+    sources = len(trim.SOURCE_UNITS)
+    data = read_table(folder / "settling.txt", 2 * (2 + sources + 4))
+    time, vout = data[:, 0], data[:, 1]
+    drains = data[:, 5:5 + 2 * sources:2]
+    gates = data[:, 5 + 2 * sources::2]
     figures = {}
     for name, start, end in (("settle_us", STEP_UP_S, STEP_DOWN_S), ("settle_fall_us", STEP_DOWN_S, SETTLING_END_S)):
         window = (time >= start - 100e-9) & (time <= end)
         figures[name] = measure.settling_time(time[window], vout[window], start, SETTLE_BAND) * 1e6
-    # a PMOS source's drain collapses upward, toward the supply, when both switches let go
+    # a source's drain rises toward the supply when both its switches let go, and
+    # dips when both conduct hard; each is taken against the level it settles to
     rises, dips = [], []
     for start in (STEP_UP_S, STEP_DOWN_S):
         window = (time >= start) & (time <= start + DRAIN_WINDOW_S)
         if window.sum() < 10:
             raise measure.MeasureError("too few samples after a code step")
-        moved = drain[window] - drain[window][-1]
+        moved = drains[window] - drains[window][-1]
         rises.append(max(moved.max(), 0.0))
         dips.append(max(-moved.min(), 0.0))
     figures["drain_rise_mv"] = max(rises) * 1e3
     figures["drain_dip_mv"] = max(dips) * 1e3
-    figures["crossing_v"] = max(measure.crossing_level(time, load_gate, dump_gate, start, start + DRAIN_WINDOW_S)
-                                for start in (STEP_UP_S, STEP_DOWN_S))
+    figures["drain_excursion_mv"] = max(figures["drain_rise_mv"], figures["drain_dip_mv"])
+    # gate crossings of s1 (16 units) and s18 (one unit)
+    figures["crossing_v"] = max(measure.crossing_level(time, gates[:, pair], gates[:, pair + 1], start, start + DRAIN_WINDOW_S)
+                                for pair in (0, 2) for start in (STEP_UP_S, STEP_DOWN_S))
     figures["vout_high_v"] = vout[(time < STEP_DOWN_S)][-1]
     return figures
 
@@ -169,8 +175,9 @@ def whole(folder):
         levels.append(vout[time <= time[end - 1] - 20e-9][-1])
     if len(held) < 2:
         raise measure.MeasureError("the code sequence did not run")
-    error = measure.sequence_error(np.array(held, float), np.array(levels), LSB_OUT)
-    return {"error_lsb": error, "codes_held": float(len(held))}
+    held, levels = np.array(held, float), np.array(levels)
+    return {"error_lsb": measure.sequence_error(held, levels, LSB_OUT),
+            "step_error_lsb": measure.step_error(held, levels, LSB_OUT), "codes_held": float(len(held))}
 
 
 def trim_steps(folder):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.measure import (MeasureError, best_fit, crossing_level, double_injection, fit_deviation, linearity, phase_margin,
-                           sequence_error, settling_time)
+                           sequence_error, settling_time, step_error)
 
 CODES = np.arange(256.0)
 
@@ -91,6 +91,32 @@ def test_sequence_error_both_orders_and_bad_input():
         sequence_error(codes, codes, 0)
     with pytest.raises(MeasureError):
         sequence_error(codes, [1.0, 2.0], lsb)
+
+
+def test_step_error_sees_swapped_binary_sources():
+    lsb = 2.34375e-3
+    codes = np.array([255, 31, 17, 18, 20, 24], dtype=float)
+    assert step_error(codes, lsb * codes + 0.01, lsb) < 1e-9
+    # bits 1 and 2 swapped: code 18 reads as 20 and 20 as 18
+    swapped = np.array([255, 31, 17, 20, 18, 24], dtype=float)
+    assert step_error(codes, lsb * swapped, lsb) == pytest.approx(4.0, rel=1e-9)
+    # the large step from 255 is left out, so a 1 % gain error stays small
+    assert step_error(codes, 1.01 * lsb * codes, lsb) == pytest.approx(0.14, rel=1e-6)
+
+
+def test_step_error_both_orders_and_bad_input():
+    lsb = 1e-3
+    codes = np.array([16.0, 17.0, 18.0])
+    levels = lsb * codes + [0, 0.5e-3, -1e-3]
+    one = step_error(codes, levels, lsb)
+    other = step_error(codes[::-1], levels[::-1], lsb)
+    assert one == pytest.approx(other) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        step_error(codes, levels, 0)
+    with pytest.raises(MeasureError):
+        step_error(codes, levels[:2], lsb)
+    with pytest.raises(MeasureError):
+        step_error(np.array([0.0, 100.0, 200.0]), levels, lsb)
 
 
 def exponential(rising=True, tau=100e-9):
