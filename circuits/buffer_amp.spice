@@ -15,16 +15,16 @@ xbias_cnp vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12
 xbias_cn vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair in its own well
-* tail 12.5 uA
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* tail 6.25 uA, which with Cc sets the first stage's slew below the output stage's
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * weak inversion keeps Vsg low, 72 um2 each for offset
 xpair_n fold_n inn tail tail sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xpair_p fold_p inp tail tail sky130_fd_pr__pfet_01v8 w=48 l=1.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * folding sinks and cascodes
-* sinks 12.5 uA each, equal to the tail so the first stage slews at the full tail current
-xsink_n fold_n ib_buf vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsink_p fold_p ib_buf vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* sinks 6.25 uA each, equal to the tail, long for offset
+xsink_n fold_n ib_buf vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsink_p fold_p ib_buf vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xncas_n mirror vbnc fold_n vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncas_p stage1 vbnc fold_p vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -37,14 +37,16 @@ xpcas_n mirror vbpc mir_n vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 p
 xpcas_p stage1 vbpc mir_p vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output stage
-* source 62.5 uA, sets the rising slew into 20 pF
-xout_p out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
-* under 0.1 V of overdrive at full current, so it still has gain at 37.5 mV
-xout_n out stage1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* Source of 75 uA. A rising step must be slew-limited by the first stage
+* (6.25 uA into Cc) and not by this source into 20 pF, or stage1 falls until
+* out_n turns off and the output overshoots while stage1 climbs back.
+xout_p out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=12 ad=41.76 as=48.72 pd=291.48 ps=340.06
+* wide for gain at 37.5 mV, where it is in triode
+xout_n out stage1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * Miller compensation
 * 10 kohm puts the zero in the left half plane, near 7 MHz
-xzero out zero vss sky130_fd_pr__res_high_po w=1.0 l=30
+xzero out zero vss sky130_fd_pr__res_high_po w=0.69 l=20.38
 * 2.45 pF
 xcc zero stage1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 

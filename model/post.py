@@ -86,7 +86,22 @@ def settling(folder):
     figures["crossing_v"] = max(measure.crossing_level(time, load_gate, dump_gate, start, start + DRAIN_WINDOW_S)
                                 for start in (STEP_UP_S, STEP_DOWN_S))
     figures["vout_high_v"] = vout[(time < STEP_DOWN_S)][-1]
+    figures |= step_excursions(time, vout)
     return figures
+
+
+def step_excursions(time, vout):
+    """How far the output passes its settled level, upward after the rising step and downward after the falling one."""
+    time, vout = measure._vectors(time, vout)
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time must rise")
+    high = (time >= STEP_UP_S) & (time < STEP_DOWN_S)
+    low = time >= STEP_DOWN_S
+    if time[0] > STEP_UP_S or high.sum() < 2 or low.sum() < 2:
+        raise measure.MeasureError("the record does not hold both code steps")
+    overshoot = vout[high].max() - vout[high][-1]
+    undershoot = vout[low][-1] - vout[low].min()
+    return {"overshoot_mv": overshoot * 1e3, "undershoot_mv": undershoot * 1e3}
 
 
 def _loop(voltage_file, current_file):

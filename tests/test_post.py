@@ -1,0 +1,57 @@
+import numpy as np
+import pytest
+
+from model.measure import MeasureError
+from model.post import STEP_DOWN_S, STEP_UP_S, settling, step_excursions
+
+LOW, HIGH = 0.0375, 0.598
+
+
+def two_steps(peak=0.0, dip=0.0, end=10e-6):
+    """Code 16 to 255 and back on fast exponential edges, with a bump of peak after the rise and -dip after the fall."""
+    time = np.linspace(0, end, 20001)
+    vout = np.full_like(time, LOW)
+    rising = (time >= STEP_UP_S) & (time < STEP_DOWN_S)
+    vout[rising] = HIGH - (HIGH - LOW) * np.exp(-(time[rising] - STEP_UP_S) / 20e-9)
+    vout[rising] += peak * np.exp(-(((time[rising] - STEP_UP_S - 300e-9) / 50e-9) ** 2))
+    falling = time >= STEP_DOWN_S
+    vout[falling] = LOW + (HIGH - LOW) * np.exp(-(time[falling] - STEP_DOWN_S) / 20e-9)
+    vout[falling] -= dip * np.exp(-(((time[falling] - STEP_DOWN_S - 300e-9) / 50e-9) ** 2))
+    return time, vout
+
+
+def test_known_overshoot_and_undershoot():
+    found = step_excursions(*two_steps(peak=20e-3, dip=5e-3))
+    assert found["overshoot_mv"] == pytest.approx(20.0, abs=0.05)
+    assert found["undershoot_mv"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_each_step_keeps_its_own_figure():
+    found = step_excursions(*two_steps(peak=5e-3, dip=20e-3))
+    assert found["overshoot_mv"] == pytest.approx(5.0, abs=0.05)
+    assert found["undershoot_mv"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_a_bump_toward_the_start_is_not_an_overshoot():
+    # a dip after the rise and a bump after the fall stay on the near side of the level
+    found = step_excursions(*two_steps(peak=-10e-3, dip=-10e-3))
+    assert found["overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["undershoot_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_step_excursions_refuse_bad_input(tmp_path):
+    time, vout = two_steps(peak=20e-3)
+    with pytest.raises(MeasureError):
+        step_excursions(*two_steps(end=5e-6))
+    with pytest.raises(MeasureError):
+        step_excursions(time[time > 3e-6], vout[time > 3e-6])
+    with pytest.raises(MeasureError):
+        step_excursions(time, vout[:-1])
+    with pytest.raises(MeasureError):
+        step_excursions(time[::-1], vout)
+    garbled = vout.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(MeasureError):
+        step_excursions(time, garbled)
+    with pytest.raises(MeasureError):
+        settling(tmp_path)
