@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-"""krisetdac gain after trim: test-mode readings at 1.80 V and 27 C, trim code, then codes 16 to 255 at the corner."""
+"""krisetdac gain after trim: test-mode readings at 1.80 V and 27 C, trim code, then codes 255 to 16 at the corner."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.session import Session, SpiceError  # noqa: E402
 from model import trim  # noqa: E402
 from model.measure import MeasureError, best_fit  # noqa: E402
 from model.post import FIT_FIRST, LSB_OUT, held_levels, read_table  # noqa: E402
@@ -26,6 +25,25 @@ ENABLES = " ".join(f"en{k}" for k in range(SOURCES))
 TESTS = " ".join(f"tst{k}" for k in range(SOURCES))
 TRIMS = "trim0 trim1 trim2 trim3 trim4"
 
+# readings: steps 0 to 18 read source k at the test pin, step 19 is the reference step with
+# the pin at 0.3 V and step 20 with it at 0 V. A source settles to 1e-5 in 0.4 us, the
+# reference loop to 2e-5 in 5 us after the ladder's bottom moves (tt).
+SOURCE_HOLD_US = 0.6
+REFERENCE_HOLD_US = 5.0
+READ_HOLDS_US = [SOURCE_HOLD_US] * SOURCES + [REFERENCE_HOLD_US] * 2
+READ_STEP_NS = 100
+
+# sweep: codes 255 down to 16, so that code 16 is reached from above, as in linearity.
+# Each code change costs some 120 Newton iterations whatever the hold, and a hold of 0.3 us
+# moves the slope by under 0.01 % from one of 0.6 us, so holds stay short.
+SWEEP_HOLD_US = 0.3
+SWEEP_STEP_NS = 100
+SWEEP_CODES = range(255, FIT_FIRST - 1, -1)
+EDGE_NS = 20
+
+# a time scale that freezes a stimulus and keeps its breakpoints out of the other analysis
+FROZEN = 1.0
+
 DUT = f"""
 .include {ROOT}/circuits/krisetdac.spice
 .include {ROOT}/benches/stimulus.spice
@@ -38,89 +56,116 @@ xdut vdd vss vref vout itest {TRIMS}
 + {TESTS}
 + tref krisetdac
 cload vout 0 20p
+xtrim {TRIMS} trim_code code={{trim}}
+btemperature temperature 0 v = temper
 """
 
-# steps 0 to 18 read source k at the test pin, step 19 is the reference step with
-# the pin at 0.3 V and step 20 with it at 0 V; each hold lets the reference loop settle
-READINGS = """
-xstep index staircase32 hold={hold}
-{tests}
-btref tref_drive 0 v = v(index) > {last} + 0.5 ? v(vdd) : 0
-rtref tref_drive tref 1k
-{enables}
-xtrim {trims} trim_code code={read_code}
-bforce force 0 v = v(index) > {reference} + 0.5 ? 0 : {pin}
-vitest itest force 0
-.control
-save v(index) i(vitest)
-tran 20n {stop} 0 100n
-wrdata readings.txt v(index) i(vitest)
-.endc
-"""
 
-# the code falls from 255 so that code 16 is reached from above, as in linearity
-SWEEP = """
-xstep step staircase256 hold={hold}
-bcode code 0 v = 255 - v(step)
-xcode code {enables} vdd code_sweep
-xtest {tests} tref test_idle
-vitest itest 0 {pin}
-xtrim {trims} trim_code code={code}
-.control
-save v(code) v(vout)
-tran 10n {stop} 0 50n
-wrdata sweep.txt v(code) v(vout)
-.endc
-"""
-READ_HOLD_US = 5.0
-SWEEP_HOLD_US = 0.6
+def pwl(name, node, points, scale):
+    """A PWL source of (time, value) points with its times in units of the parameter scale."""
+    text = " ".join(f"{{{time:.6g}*{scale}}} {value:g}" for time, value in points)
+    return f"{name} {node} 0 pwl {text}"
 
 
-def simulate(name, body, folder, header, netlist, settings=""):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* krisetdac gain: {name}\n.include {header}\n{settings}.include {netlist}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or errors:
-        raise MeasureError(f"ngspice failed on {name}: {errors[0] if errors else f'exit {done.returncode}'}")
+def staircase(values, holds):
+    """(time, value) points that hold each value for its hold and move to the next over one edge."""
+    points, start = [(0.0, values[0])], 0.0
+    for previous, value, hold in zip(values, values[1:], holds):
+        start += hold
+        points += [(start, previous), (start + EDGE_NS / 1e3, value)]
+    return points
 
 
-def readings(folder, header, netlist):
-    tests = "\n".join(f"btest{k} test_drive{k} 0 v = abs(v(index) - {k}) < 0.5 ? v(vdd) : 0\n"
+def deck(header, netlist):
+    steps = len(READ_HOLDS_US)
+    index = staircase(list(range(steps)), READ_HOLDS_US)
+    codes = list(SWEEP_CODES)
+    code = staircase(codes, [SWEEP_HOLD_US] * len(codes))
+    tests = "\n".join(f"btest{k} test_drive{k} 0 v = abs(v(index) - {k}) < 0.5 ? v(reading) : 0\n"
                       f"rtest{k} test_drive{k} tst{k} 1k" for k in range(SOURCES))
-    enables = "\n".join(f"renable{k} en{k} 0 1k" for k in range(SOURCES))
-    steps = SOURCES + 2
-    body = DUT + READINGS.format(tests=tests, enables=enables, trims=TRIMS, read_code=READ_CODE, pin=TEST_PIN,
-                                 last=SOURCES - 1, reference=SOURCES, hold=f"{READ_HOLD_US}u",
-                                 stop=f"{steps * READ_HOLD_US:g}u")
-    settings = f".temp {READ_TEMP}\n.param vdd={READ_VDD}\n"
-    simulate("readings", body, folder, header, netlist, settings)
-    _, levels = held_levels(read_table(folder / "readings.txt", 4), steps)
+    return f"""* krisetdac gain: test-mode readings, trim code and sweep in one ngspice
+.include {header}
+.temp {READ_TEMP}
+.param vdd={READ_VDD}
+.include {netlist}
+.param phase=0 trim={READ_CODE} read_unit=1u sweep_unit={FROZEN}
+{DUT}
+* analysis in hand, phase 0 or 1
+* A parameter in a B source's expression is pasted in as text under the kit's compatibility
+* mode, so the B sources read the phase as these node voltages.
+vreading reading 0 {{vdd * (1 - phase)}}
+vsweeping sweeping 0 {{vdd * phase}}
+
+* readings (phase 0): one source at a time to the test pin, then the reference step
+{pwl("vindex", "index", index, "read_unit")}
+{tests}
+btref tref_drive 0 v = v(index) > {SOURCES - 0.5} ? v(vdd) : 0
+rtref tref_drive tref 1k
+bforce force 0 v = v(index) > {SOURCES + 0.5} ? 0 : {TEST_PIN}
+vitest itest force 0
+
+* sweep (phase 1): every source steered by the code, the test pin held at 0.3 V
+{pwl("vcode", "code", code, "sweep_unit")}
+xcode code {ENABLES} sweeping code_sweep
+.end
+"""
+
+
+def phase_conditions(levels, vdd, temp, name):
+    """The supply and temperature that the analysis really ran at, checked against those asked for."""
+    found_temp, found_vdd = float(np.mean(levels[:, -2])), float(np.mean(levels[:, -1]))
+    if abs(found_temp - temp) > 1e-3 or abs(found_vdd - vdd) > 1e-6:
+        raise MeasureError(f"the {name} ran at {found_vdd:g} V and {found_temp:g} C, not {vdd:g} V and {temp:g} C")
+    return found_vdd, found_temp
+
+
+def readings(spice, folder):
+    spice.command("save v(index) i(vitest) v(temperature) v(vdd)")
+    spice.command(f"tran 20n {sum(READ_HOLDS_US):g}u 0 {READ_STEP_NS}n")
+    spice.command(f"wrdata {folder}/readings.txt v(index) i(vitest) v(temperature) v(vdd)")
+    _, levels = held_levels(read_table(folder / "readings.txt", 8), len(READ_HOLDS_US))
+    conditions = phase_conditions(levels, READ_VDD, READ_TEMP, "readings")
     currents = levels[:, 0]
-    return currents[:SOURCES], currents[SOURCES], currents[SOURCES + 1]
+    return currents[:SOURCES], currents[SOURCES], currents[SOURCES + 1], conditions
 
 
-def sweep(folder, header, netlist, code):
-    body = DUT + SWEEP.format(enables=ENABLES, tests=TESTS, trims=TRIMS, pin=TEST_PIN, code=code,
-                              hold=f"{SWEEP_HOLD_US}u", stop=f"{256 * SWEEP_HOLD_US:g}u")
-    simulate("sweep", body, folder, header, netlist)
-    codes, levels = held_levels(read_table(folder / "sweep.txt", 4), 256)
-    return best_fit(codes[FIT_FIRST:], levels[FIT_FIRST:, 0])[0]
+def sweep(spice, folder, code, vdd, temp):
+    for name, value in (("phase", 1), ("trim", code), ("vdd", vdd), ("read_unit", FROZEN), ("sweep_unit", "1u")):
+        spice.command(f"alterparam {name}={value}")
+    spice.command("reset")
+    # reset reloads the deck's .temp, so the corner's temperature is set after it
+    spice.command(f"option temp={temp}")
+    spice.command("save v(code) v(vout) v(temperature) v(vdd)")
+    spice.command(f"tran 10n {len(SWEEP_CODES) * SWEEP_HOLD_US:g}u 0 {SWEEP_STEP_NS}n")
+    spice.command(f"wrdata {folder}/sweep.txt v(code) v(vout) v(temperature) v(vdd)")
+    codes, levels = held_levels(read_table(folder / "sweep.txt", 8), 256, first=FIT_FIRST)
+    conditions = phase_conditions(levels, vdd, temp, "sweep")
+    return best_fit(codes, levels[:, 0])[0], conditions
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    (folder / "gain.sp").write_text(deck(header, netlist))
+    spice = None
     try:
-        sources, reference_high, reference_low = readings(folder, header, netlist)
+        spice = Session(folder / "gain.log")
+        spice.command(f"source {folder}/gain.sp")
+        sources, reference_high, reference_low, read_at = readings(spice, folder)
         tap = trim.tap_resistance(reference_low, reference_high, TEST_PIN, BOTTOM_SWITCH_OHMS)
         unit = trim.unit_current(sources)
         code, clipped = trim.trim_code(tap, unit, READ_CODE, LSB_OUT)
-        trimmed = sweep(folder, header, netlist, code)
-    except MeasureError as error:
+        trimmed, swept_at = sweep(spice, folder, code, vdd, temp)
+    except (MeasureError, SpiceError) as error:
         sys.exit(f"error: gain: {error}")
+    finally:
+        if spice:
+            spice.close()
+    print(f"read_vdd_v = {read_at[0]:.6g}")
+    print(f"read_temp_c = {read_at[1]:.6g}")
+    print(f"sweep_vdd_v = {swept_at[0]:.6g}")
+    print(f"sweep_temp_c = {swept_at[1]:.6g}")
     print(f"trim_code = {code}")
     print(f"trim_clipped = {int(clipped)}")
     print(f"tap_kohm = {tap / 1e3:.6g}")

@@ -8,8 +8,9 @@ xp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * nmos pair, 1:4
 xn1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 vp vn vr vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 75 kohm, about 1 uA a branch at tt
-xr vr vss vss sky130_fd_pr__res_high_po w=1.0 l=230
+* 75 kohm, about 1 uA a branch at tt, two pieces of w 0.69
+xra vr vmid vss sky130_fd_pr__res_high_po w=0.69 l=78.6
+xrb vmid vss vss sky130_fd_pr__res_high_po w=0.69 l=78.6
 
 * output to the amplifier
 xn3 ib_amp vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

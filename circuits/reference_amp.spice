@@ -9,8 +9,15 @@ xpt tail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 * lvt pair, well tied to the tail
 * The 195 kohm source resistors cut the pair's gm to about a third, so Cc stays at 7 pF
 * while the 1 uA tail still slews vbp down in a few us at start-up.
-xrs1 tail s1 vss sky130_fd_pr__res_high_po w=1.0 l=600
-xrs2 tail s2 vss sky130_fd_pr__res_high_po w=1.0 l=600
+* four w 0.69 pieces a side
+xrs1a tail s1a vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xrs1b s1a s1b vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xrs1c s1b s1c vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xrs1d s1c s1 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xrs2a tail s2a vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xrs2b s2a s2b vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xrs2c s2b s2c vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xrs2d s2c s2 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xm1 d1 vref s1 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm2 out1 fb s2 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -23,8 +30,10 @@ xm4 out1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xm5 vbp out1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm6 vbp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
-* Miller capacitor, 7.2 pF, and nulling resistor, 13 kohm
+* Miller capacitor, 7.2 pF, and nulling resistor, 23 kohm
+* The resistor puts the zero low enough to win back the phase that the ladder's 0.5 pF
+* of poly costs near crossover.
 xcc cc vbp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xrz out1 cc vss sky130_fd_pr__res_high_po w=1.0 l=40
+xrz out1 cc vss sky130_fd_pr__res_high_po w=0.69 l=47.72
 
 .ends reference_amp

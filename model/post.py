@@ -30,16 +30,16 @@ def read_table(path, columns):
     return data
 
 
-def held_levels(data, steps):
-    """The last sample of each step of a staircase transient: columns time, step, then (time, value) pairs."""
+def held_levels(data, steps, first=0):
+    """The last sample of steps first to steps - 1 of a staircase transient: columns time, step, then (time, value) pairs."""
     step = data[:, 1]
     levels = []
-    for index in range(steps):
+    for index in range(first, steps):
         rows = np.nonzero(np.abs(step - index) < 1e-3)[0]
         if not len(rows):
             raise measure.MeasureError(f"the staircase never held step {index}")
         levels.append(data[rows[-1], 3::2])
-    return np.arange(steps, dtype=float), np.array(levels)
+    return np.arange(first, steps, dtype=float), np.array(levels)
 
 
 def linearity(folder):
