@@ -8,10 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/krisetdac_logic.vvp
 GENERATED := benches/stimulus.spice circuits/source_array.spice circuits/trim_ladder.spice
 SIM_RUN := build/signoff/krisetdac.sim.linearity/spec/linearity/tt
+LAYOUT := build/layout/source_array.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic generated venv test sim check clean
+.PHONY: all logic generated layout venv test sim check clean
 
-all: logic generated
+all: logic generated layout
 
 venv: $(VENV)/.done
 
@@ -38,6 +40,14 @@ circuits/source_array.spice: circuits/source_array.py
 circuits/trim_ladder.spice: circuits/trim_ladder.py
 	python3 $<
 
+# the drawn source array, from the kit's device generators in Magic
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/source_array.tcl
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	test -s $@
+
 test: venv generated
 	$(PYTHON) -m pytest -q tests
 
@@ -46,7 +56,7 @@ sim: venv all
 	signoff sim signoff/krisetdac.toml linearity --corner tt --samples 0
 	$(PYTHON) -m model.plot $(SIM_RUN)/linearity.txt doc/transfer_tt.png
 
-check: test logic
+check: test logic layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

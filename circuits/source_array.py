@@ -52,19 +52,11 @@ def netlist():
         for index in range(units):
             lines += unit_lines(f"s{source}", index, f"s{source}")
 
-    lines += [
-        "",
-        "* wire loads",
-        "* The core is about 120 um x 120 um (0.015 mm2) and metal is taken at 0.1 fF/um",
-        "* with fringe and neighbours. The binary outputs scale from a 16-unit output",
-        "* with a 120 um floor for the run to the edge.",
-        "cw_vbp vbp vss 200f $ 17 rows of 120 um",
-        "cw_vbc vbc vss 200f $ 17 rows of 120 um",
-        "cw_ref ref vss 50f $ four centroid groups and the run to the edge, 500 um",
-    ]
-    for source, units in enumerate(SOURCES):
-        length = max(120, 500 * units // 16)
-        lines.append(f"cw_s{source} s{source} vss {length // 10}f $ {length} um")
+    # The drawn array's ring of dummies has every terminal on vdd and is left out.
+    lines += ["", "* spare slot beside s18 in the drawn array, shorted to vdd, gates on vbp and vbc",
+              f"xu_spare vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 {UNIT} {junctions(1.5)}",
+              f"xc_spare vdd vbc vdd vdd sky130_fd_pr__pfet_01v8 {CASCODE} {junctions(1.5)}"]
+
     lines += ["", ".ends source_array", ""]
     return "\n".join(lines)
 
