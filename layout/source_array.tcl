@@ -91,13 +91,16 @@ proc slot_track {row column} {
 
 # Unit cell
 #
-# A unit (W 1.5, L 8) and its cascode (W 1.5, L 1) side by side, 13.0 um by 2.8 um,
+# A unit (W 1.5, L 8) and its cascode (W 1.5, L 1) side by side, 14.3 um by 2.8 um,
 # with an n-tap in the gap so that no p-diffusion lies 15 um from a tap. The unit's
 # gate contact is on top and the cascode's at the bottom, where the vbp and vbc row
 # lines pick them up. The vdd line runs in metal2 over the unit's source, and the
 # cascode's drain comes up to metal2 for the output stub. The cell is wide enough
-# for the 20 output tracks in metal3 above it.
-set cell_width 13.0
+# for the 20 output tracks in metal3 above it and two vdd shields, one each side of
+# the reference column's track. Unshielded, a switching neighbour coupled 125 fF
+# into the reference column and kicked the reference loop, whose slow recovery
+# left 0.17 LSB of DNL at the slow corner in a 0.6 us hold.
+set cell_width 14.3
 set cell_height 2.8
 set track_pitch 0.65
 set unit_x 4.57
@@ -138,9 +141,19 @@ proc ntap {x0 y0 x1 y1} {
     rect viali [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
 }
 
+# slots of the tracks and buses: s0 to s18, a vdd shield, the reference column, a vdd shield
+proc slot {track} {
+    return [expr {$track < 19 ? $track : 20}]
+}
+
 proc track_x {track} {
     global track_pitch
-    return [expr {0.35 + $track_pitch * $track}]
+    return [expr {0.35 + $track_pitch * [slot $track]}]
+}
+
+proc shield_x {side} {
+    global track_pitch
+    return [expr {0.35 + $track_pitch * ($side eq "low" ? 19 : 21)}]
 }
 
 # the generators place an instance with its box's lower left at the cursor
@@ -223,8 +236,9 @@ set bus_top -1.0
 set bus_pitch 0.6
 proc bus_y {track} {
     global bus_top bus_pitch
-    return [expr {$bus_top - $bus_pitch * $track}]
+    return [expr {$bus_top - $bus_pitch * [slot $track]}]
 }
+set shield_bus_y [expr {$bus_top - $bus_pitch * 19}]
 set left_edge -12.0
 set right_edge [expr {$array_width + 6.0}]
 for {set ring_column 1} {$ring_column <= $columns} {incr ring_column} {
@@ -239,6 +253,21 @@ for {set track 0} {$track < 20} {incr track} {
     set y [bus_y $track]
     rect metal2 $left_edge [expr {$y - 0.15}] [expr {$array_width - 2.0}] [expr {$y + 0.15}]
 }
+
+# vdd shields on both sides of the reference column's track and bus
+for {set ring_column 1} {$ring_column <= $columns} {incr ring_column} {
+    set x0 [expr {$ring_column * $cell_width}]
+    foreach side {low high} {
+        set x [expr {$x0 + [shield_x $side]}]
+        rect metal3 [expr {$x - 0.15}] [expr {[bus_y 18] - 0.2}] [expr {$x + 0.15}] $array_height
+        for {set ring_row 0} {$ring_row < $ring_rows} {incr ring_row} {
+            via2 $x [expr {$ring_row * $cell_height + $vdd_y}]
+        }
+    }
+}
+rect metal2 -7.5 [expr {$shield_bus_y - 0.15}] [expr {$array_width - 2.0}] [expr {$shield_bus_y + 0.15}]
+rect metal3 -8.2 [expr {$shield_bus_y - 0.2}] -6.2 0
+via2 -7.2 $shield_bus_y
 
 # Supply and gate straps
 #
