@@ -11,7 +11,7 @@ SIM_RUN := build/signoff/krisetdac.sim.linearity/spec/linearity/tt
 LAYOUT := build/layout/source_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic generated layout venv test sim check clean
+.PHONY: all logic generated layout venv test sim check crossed clean
 
 all: logic generated layout
 
@@ -59,6 +59,33 @@ sim: venv all
 check: test logic layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Crossed corners, outside CI: each block's shortest bench at every crossing, then
+# the whole DAC at the two crossings that left the least margin. Each bench runs
+# its corners in turn, so that it keeps one run folder, and the benches in parallel.
+CROSSED := crossed/krisetdac.toml
+CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_low_res ff_high_res
+CROSSED_BLOCKS := bias_loop buffer_loop testmode trim_steps
+CROSSED_WHOLE := linearity gain settling startup
+CROSSED_WORST := ss_hot ff_cold
+
+crossed: test logic layout
+	rm -rf build/crossed && mkdir -p build/crossed
+	$(MAKE) -k -j5 $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BLOCKS) gate_load)); \
+	$(MAKE) -k -j4 $(addprefix build/crossed/whole_,$(addsuffix .log,$(CROSSED_WHOLE))); \
+	grep -h -E "^[a-z_]+ [a-z_]+: |^row |rror" build/crossed/*.log
+
+build/crossed/gate_load.log:
+	for corner in $(CROSSED_CORNERS); do \
+	  signoff sim crossed/source_array.toml gate_load --corner $$corner >> $@ 2>&1 || echo "error: gate_load $$corner" >> $@; done
+
+build/crossed/%.log:
+	for corner in $(CROSSED_CORNERS); do \
+	  signoff sim $(CROSSED) $* --corner $$corner --samples 0 >> $@ 2>&1 || echo "error: $* $$corner" >> $@; done
+
+build/crossed/whole_%.log:
+	for corner in $(CROSSED_WORST); do \
+	  signoff sim $(CROSSED) $* --corner $$corner --samples 0 >> $@ 2>&1 || echo "error: $* $$corner" >> $@; done
 
 clean:
 	rm -rf build
