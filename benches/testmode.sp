@@ -8,7 +8,9 @@ vref vref_pin 0 {vref}
 rref vref_pin vref 100
 
 * steps 0 to 18 read source k at the test pin, steps 19 to 37 add source k - 19 to code 128
-xstep index staircase256 hold=0.3u
+* Each hold is long enough for the one-unit source to settle its drain and track (about
+* 0.5 pF on the drawn array) through its switch, whose gm at 195 nA is about 5 uS.
+xstep index staircase256 hold=1.2u
 benable0 enable0 0 v = v(index) > 18.5 ? v(vdd) * 1 : 0
 renable0 enable0 en0 1k
 benable1 enable1 0 v = v(index) > 18.5 ? v(vdd) * 1 : 0
@@ -99,6 +101,6 @@ cload vout 0 20p
 
 .control
 save v(index) i(vitest) @m.xdut.xcore.xsteer0.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer1.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer2.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer3.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer4.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer5.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer6.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer7.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer8.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer9.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer10.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer11.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer12.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer13.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer14.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer15.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer16.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer17.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer18.xload.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 5n 11.4u 0 20n
+tran 5n 45.6u 0 50n
 wrdata testmode.txt v(index) i(vitest) @m.xdut.xcore.xsteer0.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer1.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer2.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer3.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer4.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer5.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer6.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer7.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer8.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer9.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer10.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer11.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer12.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer13.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer14.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer15.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer16.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer17.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer18.xload.msky130_fd_pr__pfet_01v8_lvt[id]
 .endc

@@ -23,7 +23,11 @@ xclamp vout held vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35
 
 * Until ready 2 to 4 uA flows into the divider tap through 220 kohm and a diode, so the
 * powered buffer drives its output low along with the clamp and never winds up against it.
-xir held idrop vss sky130_fd_pr__res_high_po w=1.0 l=676
+* four w 0.69 pieces
+xir1 held ir1 vss sky130_fd_pr__res_high_po w=0.69 l=115.53
+xir2 ir1 ir2 vss sky130_fd_pr__res_high_po w=0.69 l=115.53
+xir3 ir2 ir3 vss sky130_fd_pr__res_high_po w=0.69 l=115.53
+xir4 ir3 idrop vss sky130_fd_pr__res_high_po w=0.69 l=115.53
 xidd fb fb idrop vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load shunt, let go slowly after ready

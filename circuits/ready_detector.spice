@@ -17,8 +17,11 @@ xbrb lowb ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * window on the tap
 * The window must hold the amplifier's own offset (6.6 mV sigma at the ladder top), so
 * its edges sit where one side of the pair carries a third of the tail, about 80 mV out.
-xwra wtail wsa vss sky130_fd_pr__res_high_po w=1.0 l=300
-xwrb wtail wsb vss sky130_fd_pr__res_high_po w=1.0 l=300
+* two w 0.69 pieces a side, 100 kohm each
+xwra1 wtail wma vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xwra2 wma wsa vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xwrb1 wtail wmb vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xwrb2 wmb wsb vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xwa wda fb wsa wtail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xwb wdb vref wsb wtail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xwda wda wda vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
