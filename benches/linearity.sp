@@ -12,7 +12,7 @@ rref vref_pin vref 100
 * sweep restarts each point cold under the sign-off's ngspice settings.
 * The code falls from 255, so that the buffer reaches code 16 from above and not
 * while it recovers from the codes under 16, where its output stage runs out of gain.
-xstep step staircase256 hold=0.6u
+xstep step staircase256 hold=0.6u edge=5n
 bcode code 0 v = 255 - v(step)
 xcode code en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 vdd code_sweep
 xtest tst0 tst1 tst2 tst3 tst4 tst5 tst6 tst7 tst8 tst9 tst10 tst11 tst12 tst13 tst14 tst15 tst16 tst17 tst18 tref test_idle
@@ -29,6 +29,7 @@ cload vout 0 20p
 
 .control
 save v(code) v(xdut.xcore.load) v(vout)
-tran 10n 153.6u 0 50n
+* a longer step limit moves the buffered output, by 0.1 mV at 600 ns
+tran 10n 153.6u 0 100n
 wrdata linearity.txt v(code) v(xdut.xcore.load) v(vout)
 .endc

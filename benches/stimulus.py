@@ -10,12 +10,20 @@ BINARY_FIRST = 15
 # crossed both ways, and the last four steps hand each binary source over to the
 # next larger one (17, 18, 20, 24), so a swapped binary enable moves a step by 2 LSB
 SEQUENCE = (16, 32, 48, 64, 80, 96, 112, 128, 127, 144, 160, 176, 192, 208, 224, 240, 255, 31, 17, 18, 20, 24)
-FIRST_CHANGE_NS = 2010
-HOLD_NS = 3000
+FIRST_CHANGE_NS = 1010
+HOLD_NS = 2000
 EDGE_NS = 1
+
+# the first code climbs from the reset's code 0, which the buffer leaves slowly
+FIRST_HOLD_NS = 3000
 
 # stepped transients that stand in for DC sweeps, one value per hold
 STAIRCASES = {"staircase256": 256, "staircase32": 32}
+
+
+def change_ns(step):
+    """Time at which the code bus moves to step's code of the sequence."""
+    return FIRST_CHANGE_NS + (FIRST_HOLD_NS + (step - 1) * HOLD_NS if step else 0)
 
 
 def level(code, k):
@@ -77,7 +85,7 @@ def main():
         for step, code in enumerate(SEQUENCE):
             before = (SEQUENCE[step - 1] >> position) & 1 if step else 0
             now = (code >> position) & 1
-            start = FIRST_CHANGE_NS + step * HOLD_NS
+            start = change_ns(step)
             points.append(f"{start}n {{vdd*{before}}} {start + EDGE_NS}n {{vdd*{now}}}")
         lines += [f"vcode{position} drive{position} 0 pwl " + points[0], *[f"+ {point}" for point in points[1:]],
                   f"rcode{position} drive{position} code{position} 1k"]

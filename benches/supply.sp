@@ -8,7 +8,7 @@ vref vref_pin 0 {vref}
 rref vref_pin vref 100
 
 xcode en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18
-+ code_steps first=0 second=255 third=128 at2=10u at3=20u edge=1n
++ code_steps first=0 second=255 third=128 at2=3u at3=6u edge=1n
 xtest tst0 tst1 tst2 tst3 tst4 tst5 tst6 tst7 tst8 tst9 tst10 tst11 tst12 tst13 tst14 tst15 tst16 tst17 tst18 tref test_idle
 xtrim trim0 trim1 trim2 trim3 trim4 trim_code code=16
 vitest itest 0 0.3
@@ -21,10 +21,10 @@ cload vout 0 20p
 
 .control
 save i(vdd) v(vout)
-tran 10n 30u
-meas tran idd_zero avg i(vdd) from=8u to=10u
-meas tran idd_full avg i(vdd) from=18u to=20u
-meas tran idd_mid avg i(vdd) from=28u to=30u
+tran 10n 9u 0 50n
+meas tran idd_zero avg i(vdd) from=2u to=3u
+meas tran idd_full avg i(vdd) from=5u to=6u
+meas tran idd_mid avg i(vdd) from=8u to=9u
 let drawn = idd_zero
 if idd_full < drawn
   let drawn = idd_full

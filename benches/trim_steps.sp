@@ -14,7 +14,7 @@ vitest itest 0 0.3
 
 * trim code voltage, decoded into the five trim pins
 * each hold lets the reference loop settle to 1e-5
-xstep trim_code staircase32 hold=6u
+xstep trim_code staircase32 hold=3u
 btrim0 trim_drive0 0 v = v(vdd) * (floor(v(trim_code) + 1e-3) - 2*floor(v(trim_code)/2 + 1e-3))
 btrim1 trim_drive1 0 v = v(vdd) * (floor(v(trim_code)/2 + 1e-3) - 2*floor(v(trim_code)/4 + 1e-3))
 btrim2 trim_drive2 0 v = v(vdd) * (floor(v(trim_code)/4 + 1e-3) - 2*floor(v(trim_code)/8 + 1e-3))
@@ -34,6 +34,6 @@ cload vout 0 20p
 
 .control
 save v(trim_code) v(xdut.xcore.load)
-tran 20n 192u 0 200n
+tran 20n 96u 0 200n
 wrdata trim_steps.txt v(trim_code) v(xdut.xcore.load)
 .endc

@@ -8,8 +8,12 @@ vref vref_pin 0 {vref}
 rref vref_pin vref 100
 
 * clock, reset and code bus from the chip's digital side
-vclk clk 0 pulse 0 {vdd} 25n 1n 1n 24n 50n
-vrst rst_n 0 pwl 0 0 1u 0 1.001u {vdd}
+* The 20 MHz clock reaches only the logic, so it is made in the event domain. A pulse
+* source cost about 29 time points a period, nine tenths of the run.
+vclock_control clock_control 0 0.5
+aclock clock_control d_clk clock_source
+.model clock_source d_osc cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0 rise_delay=200p fall_delay=200p
+vrst rst_n 0 pwl 0 0 0.5u 0 0.501u {vdd}
 vtest_en test_en 0 0
 vtest_step test_step 0 0
 xbus code7 code6 code5 code4 code3 code2 code1 code0 code_bus
@@ -18,8 +22,8 @@ xbus code7 code6 code5 code4 code3 code2 code1 code0 code_bus
 .model to_logic adc_bridge in_low=0.5 in_high=1.0 rise_delay=10p fall_delay=10p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/krisetdac_logic.vvp"] delay=300p
-ainputs [clk rst_n code7 code6 code5 code4 code3 code2 code1 code0 test_en test_step]
-+ [d_clk d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step] to_logic
+ainputs [rst_n code7 code6 code5 code4 code3 code2 code1 code0 test_en test_step]
++ [d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step] to_logic
 alogic [d_clk d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step]
 + [d_en18 d_en17 d_en16 d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9 d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
 + d_tst18 d_tst17 d_tst16 d_tst15 d_tst14 d_tst13 d_tst12 d_tst11 d_tst10 d_tst9 d_tst8 d_tst7 d_tst6 d_tst5 d_tst4 d_tst3 d_tst2 d_tst1 d_tst0
@@ -81,6 +85,6 @@ cload vout 0 20p
 
 .control
 save v(vout) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 5n 68u
+tran 5n 46.01u 0 50n
 wrdata whole.txt v(vout) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

@@ -61,7 +61,7 @@ def linearity(folder):
 
 
 SETTLE_BAND = LSB_OUT / 2
-STEP_UP_S, STEP_DOWN_S, SETTLING_END_S = 2e-6, 6e-6, 10e-6
+STEP_UP_S, STEP_DOWN_S, SETTLING_END_S = 0.5e-6, 3.5e-6, 6.5e-6
 DRAIN_WINDOW_S = 300e-9
 
 

@@ -2,12 +2,12 @@ import numpy as np
 import pytest
 
 from model.measure import MeasureError
-from model.post import STEP_DOWN_S, STEP_UP_S, settling, step_excursions
+from model.post import SETTLING_END_S, STEP_DOWN_S, STEP_UP_S, settling, step_excursions
 
 LOW, HIGH = 0.0375, 0.598
 
 
-def two_steps(peak=0.0, dip=0.0, end=10e-6):
+def two_steps(peak=0.0, dip=0.0, end=SETTLING_END_S):
     """Code 16 to 255 and back on fast exponential edges, with a bump of peak after the rise and -dip after the fall."""
     time = np.linspace(0, end, 20001)
     vout = np.full_like(time, LOW)
@@ -41,10 +41,11 @@ def test_a_bump_toward_the_start_is_not_an_overshoot():
 
 def test_step_excursions_refuse_bad_input(tmp_path):
     time, vout = two_steps(peak=20e-3)
+    between = (STEP_UP_S + STEP_DOWN_S) / 2
     with pytest.raises(MeasureError):
-        step_excursions(*two_steps(end=5e-6))
+        step_excursions(*two_steps(end=between))
     with pytest.raises(MeasureError):
-        step_excursions(time[time > 3e-6], vout[time > 3e-6])
+        step_excursions(time[time > between], vout[time > between])
     with pytest.raises(MeasureError):
         step_excursions(time, vout[:-1])
     with pytest.raises(MeasureError):
