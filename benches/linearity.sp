@@ -27,6 +27,10 @@ xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 + tref krisetdac
 cload vout 0 20p
 
+* Every figure here is read after the switching has settled, so the truncation
+* error of the switching itself is allowed three times the default.
+.options trtol=20
+
 .control
 save v(code) v(xdut.xcore.load) v(vout)
 * a longer step limit moves the buffered output, by 0.1 mV at 600 ns

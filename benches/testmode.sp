@@ -97,6 +97,10 @@ xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 + tref krisetdac
 cload vout 0 20p
 
+* Every figure here is read after the switching has settled, so the truncation
+* error of the switching itself is allowed three times the default.
+.options trtol=20
+
 .control
 save v(index) i(vitest) @m.xdut.xcore.xsteer0.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer1.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer2.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer3.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer4.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer5.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer6.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer7.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer8.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer9.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer10.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer11.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer12.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer13.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer14.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer15.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer16.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer17.xload.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsteer18.xload.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 5n 5.7u 0 20n
