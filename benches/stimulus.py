@@ -14,8 +14,9 @@ FIRST_CHANGE_NS = 1010
 HOLD_NS = 2000
 EDGE_NS = 1
 
-# the first code climbs from the reset's code 0, which the buffer leaves slowly
-FIRST_HOLD_NS = 3000
+# The first code climbs from the reset's code 0, where the buffer's output stage has
+# almost no gain: it is within 0.01 LSB of code 16 only 5.1 us after the change (tt).
+FIRST_HOLD_NS = 10000
 
 # stepped transients that stand in for DC sweeps, one value per hold
 STAIRCASES = {"staircase256": 256, "staircase32": 32}

@@ -85,6 +85,6 @@ cload vout 0 20p
 
 .control
 save v(vout) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 5n 46.01u 0 50n
+tran 5n 53.01u 0 50n
 wrdata whole.txt v(vout) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

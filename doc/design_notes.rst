@@ -56,6 +56,32 @@ Trim segment heads move the code-16 ratio
    16 unit lengths with 16 heads. Tap 16 is therefore exactly 16 units at every
    corner, and the far taps are off by at most 0.036 % of full scale.
 
+Gain after trim missed ±0.5 % on one die in eight
+   Test mode reads the tap resistance and the unit current but never the
+   load-to-ladder ratio or the divider's ratio. With w 1 µm units the load
+   spread 0.26 %, the ladder to tap 16 0.09 % and the divider 0.10 %, and seeds
+   7 (+0.794 %) and 3 (-0.517 %) of ten fell outside the limit. The load, the
+   ladder and the divider are now built from one unit of W 2.85 µm and L 51.42 µm
+   (6 kΩ with a 115 Ω head, sigma 0.18 %): the load is 25 units as five strings
+   of five, the ladder to tap 16 is 32 unit lengths with 32 heads, and each side
+   of the divider is 16 units. That leaves sigma 0.058 % that test mode cannot
+   see. The same two seeds now give -0.049 % and -0.067 % (``gain``, tt).
+
+Resistors at widths the kit does not make
+   Every res_high_po was W 1 µm. The matched unit is W 2.85 µm, and the other
+   resistors are W 0.69 µm at their old values, split into pieces of about
+   100 µm. A single bottom piece of the ladder would have been 1.6 mm long, so
+   the ladder has 17 bottom pieces and tap 16 still counts 32 units with 32
+   heads, which keeps the code-16 ratio over temperature.
+
+Reference loop margin after the larger ladder
+   The ladder grew from about 620 to 5050 µm², about 0.54 pF of poly to
+   substrate along it, and the phase margin at ff, 1.62 V, -40 °C fell from 61°
+   to 56° (``bias_loop``). A 27 kΩ nulling resistor gave 67° there, but the
+   reference step of the test reading then settled with a slow tail (8e-5 left
+   after 4.5 µs). 23 kΩ gives 64° at that crossing and 69 to 70° at the three
+   corners on the schematic array, and the step settles to 2e-5 in 5 µs.
+
 Output buffer
 -------------
 
@@ -90,9 +116,43 @@ Untrimmed gain spread under mismatch
    Over the 10 mismatch samples of ``linearity`` at tt the untrimmed slope of
    the buffered output lies between -3.0 % and +2.4 % (about 1.5 % sigma),
    where the plan expected about 0.5 % from the 16 reference units. It stays
-   well inside the trim's -8 to +7.5 % range, so the trimmed gain is not at
-   risk, but the share of the reference amplifier's offset (its degenerated
-   input pair raises the weight of its load mismatch) has not been analysed yet.
+   well inside the trim's -8 to +7.5 % range. The review of the first circuit
+   traced it to the reference amplifier's offset (its degenerated input pair
+   raises the weight of its load mismatch), which test mode reads and which
+   moves less than 0.2 mV from -40 to 105 °C, so the trim removes it.
+
+Overshoot of 100 to 145 mV on a rising step
+   The output source (62.5 µA into 20 pF, about 2.5 V/µs) could not follow the
+   first stage (12.5 µA into Cc, about 5 V/µs). On a step from code 16 to 255
+   stage1 fell until the output NMOS turned off (0.37 V at tt, against 0.67 V
+   settled), and when the divider's tap caught up with the load node stage1 still
+   had to climb 0.3 V through Cc while the output ran on to 0.72 V. The tail and
+   the sinks went down to two units (6.25 µA) and the output source up to 24
+   units (75 µA), so the step is slew-limited by the first stage and stage1 stays
+   where the output NMOS conducts. ``settling`` now reads no overshoot or
+   undershoot at tt, slow and fast, and the rising step settles in 0.66, 0.75 and
+   0.55 µs (0.52, 0.57 and 0.45 µs before). A scan of the output source on a
+   buffer-only testbench, not kept, put the onset of overshoot near 18 units at
+   the fast corner. The supply current stays at 161 µA (``supply``, tt).
+
+Slower loop after the slew fix
+   Halving the tail halves the pair's gm, so the crossover at code 255 fell from
+   2.9 to 1.6 MHz and the phase margin rose to 80 to 86° (``buffer_loop``). The
+   output NMOS went from W 40 to W 160 to win back some gain at code 16, where it
+   is in triode. The falling step now settles in 0.90 to 0.99 µs, and the slew at
+   the slow corner is 1.67 V/µs, under the 2 V/µs of the settling budget, but the
+   step still settles in 0.75 µs.
+
+Numerical noise in the overshoot figure
+   A clean step leaves about 1e-7 mV in ``overshoot_mv``, which the sign-off would
+   take for a missing unit prefix, so the settling bench lists both excursion
+   figures in ``as_printed``.
+
+Buffer phase margin lost to the divider's poly
+   The larger divider's 0.5 pF of poly cost the buffer 8° at the fast corner
+   (62.7° against 70.5°, before the slew fix). A 0.17 pF MIM capacitor across
+   the upper string keeps the divider at 2:1 above the buffer's crossover and
+   restores the margin.
 
 Steering cell
 -------------
@@ -103,8 +163,57 @@ Drain node pulled down by the slow pull-up
    the source's drain down by 200 to 250 mV through the switch. The pull-up is
    now a small switching pfet with an always-on long pfet on the gate side.
 
+Source array layout
+-------------------
+
+Generator cells placed by their corner
+   ``getcell`` puts a cell's bounding box, not its origin, at the cursor, so the
+   unit cell landed 0.07 µm low (its lowest shape is the cascode's n-well) and
+   the mid bar came within 0.135 µm of the vbc line in every cell. The cells are
+   now placed with ``child 0 0``. The device generators place their box the
+   same way, which the script allows for.
+
+Dummies with their gates on the row lines
+   LVS drops a dummy only when every terminal sits on one net. With its gates
+   on vbp and vbc, the ring of 70 dummies and the spare added 5 pF to the gate
+   line and two unmatched devices. The ring's gates now go to vdd and the row
+   lines reach the straps in metal2 over the dummy columns. The spare beside
+   s18 sits inside a row, so it keeps its gates on the lines and appears in the
+   schematic.
+
+Latch-up spacing
+   With taps only in the ring, 952 p-diffusions lay more than 15 µm from an
+   n-tap (LU.3). Every unit cell now carries a small n-tap beside its cascode,
+   so every unit sees the same surroundings.
+
+Reference column coupled to its neighbours
+   On the first drawn array the nominal linearity at the slow corner read
+   0.17 LSB of DNL against 0.0001 LSB on the schematic, with s18 worth
+   0.95 units. The reference column's track lay beside s18's in every column
+   and beside s0's across the cell edge, 125 fF and 81 fF in all, so every
+   switching of those sources kicked the reference loop, which recovers with a
+   time constant near its 0.33 MHz crossover and had not settled by the end of
+   the 0.6 µs hold. Moving the 20 fF between vbp and the output tracks to vdd in
+   the extracted netlist changed nothing. With vdd shields on both sides of the
+   reference column's track and bus the coupling fell to 1.5 fF and the DNL to
+   0.003 LSB (``linearity``, slow, no mismatch, extracted array).
+
+Test-mode reading of the one-unit source not settled
+   With the drawn array each output carries about 0.5 pF of track and bus,
+   which the one-unit source s18 charges through its switch's 5 µS. At tt the
+   test-pin current was still rising 1.6 nA in the last 45 ns of the 0.3 µs
+   hold and read 0.76 % off (``testmode``, tt), and at the crossed corners up to
+   3.2 %. The holds are now 1.2 µs, and the error is 0.014 % at the slow corner
+   and under 0.2 % at every crossing.
+
 Testbenches
 -----------
+
+Checked in the review of the first circuit
+   ``linearity`` at reltol 1e-4 gives the same INL, DNL and offset to the
+   printed digits, every reading is taken after its node has settled, and every
+   device is saturated at code 255 at slow and fast. Nothing was changed for
+   these.
 
 DC sweeps restart every point cold
    The sign-off's ngspice start-up file selects HSPICE compatibility, under
@@ -132,60 +241,107 @@ Nested functions in source parameters
    ngspice did not expand a ``.func`` that calls another inside a PWL
    parameter. The stimulus generator writes the expressions out in full.
 
+Solver
+   The benches solve with KLU beside Gear integration. The review measured the
+   same ``linearity`` figures to every printed digit in 60 % of Sparse's time.
+
+A mirrored driver leaves the drains almost still
+   The drain-excursion row was meant to catch the planted mirrored-driver fault
+   as well, but the fault moves the drains only 36 mV at tt and 26 mV at slow
+   (``settling`` on a patched copy) while its gates cross at 1.2 to 1.3 V. Its
+   slow edge leaves both switches off for about 1 ns, in which 16 units charge
+   the drain's 90 fF by about 35 mV. The crossing row catches it.
+
+An analog clock filled the whole-circuit run with time points
+   The whole-circuit bench drove the logic's 20 MHz clock from a pulse source,
+   whose every edge is a breakpoint after which ngspice cuts the step to a tenth
+   and grows it back. The clock cost about 29 time points a period and nine
+   tenths of the run (583 s at tt). It reaches only the logic in Icarus, so it
+   now comes from an event-domain oscillator (``d_osc``), which adds no analog
+   time points. Every settled level of the sequence agrees with the
+   pulse-clocked run within 4.1 µV at tt, slow and fast.
+
+A code change costs about 100 Newton iterations
+   In the stepped transients a quiet time point takes two iterations and a code
+   change about 100, spread over some 20 accepted and 4 rejected points while
+   the drivers and switches move. The changes are 80 % of a linearity sweep, so
+   the hold and the step limit buy little. Every figure of the linearity and
+   test-mode benches is read after the switching has settled, so those two
+   decks run with ``trtol=20``, 5 ns edges and, for linearity, a 100 ns step
+   limit, which saves 42 % of the linearity iterations. A longer step limit
+   moves the buffered output (600 ns shifted the offset by 0.1 mV).
+
+The buffered output near code 16 is read before it settles
+   Near the bottom of the range the buffer settles slowly after a small falling
+   step. At code 16 the output still falls 167 µV in the last 200 ns of the
+   0.6 µs hold (``linearity``, tt), so ``code16_error_mv`` (0.124 mV) and
+   ``buffer_fit_mv`` (0.132 mV) each carry about 0.14 mV of lag, while the DC
+   error at code 16 is -0.019 mV (``buffer_loop``, tt). A 0.4 µs hold raised
+   the two to 0.38 and 0.34 mV, so the hold stays at 0.6 µs.
+
+Code 16 after reset read while the buffer climbs
+   After reset every source is at the dump and the output sits near 1 mV, where
+   the output stage has almost no gain. With the slower first stage of the slew
+   fix the output reaches half an LSB of code 16 only 4.2 µs after the change
+   and 0.01 LSB after 5.1 µs (``whole``, tt), so the 3 µs first hold failed the
+   whole-circuit rows at every corner (12.4, 2.6 and 13.5 LSB at tt, slow and
+   fast). The first code is now held 10 µs, which gives 0.079, 0.091 and
+   0.085 LSB.
+
 Bench wall times
 ----------------
 
-Measured in one full ``signoff run`` on 8 cores, eight runs at a time, on the
-schematic netlists. A run alone is about 2.5 times faster (linearity took 2 min 9 s
-alone at tt). That sign-off took 44 minutes with other simulations sharing the
-machine, and ``.ci/run`` in a clean clone took 35 minutes, both past the
-30-minute aim. Most of it goes to the 30 mismatch runs of ``linearity`` and
-the three ``whole`` transients.
+One run of each bench at tt on the schematic netlists, the old and new decks
+side by side on the same machine load (load average 4 to 10), after KLU was
+adopted. The gain bench was timed the same way against its two-process form.
+The earlier full sign-off on Sparse took 35 to 44 minutes on 8 cores, most of it
+in the 30 mismatch runs of ``linearity`` and the three ``whole`` transients.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - Mean wall time
-     - Longest
+     - Runs in CI
+     - Before
+     - After
    * - linearity
      - 30
-     - 6 min 35 s
-     - 8 min 22 s
+     - 261 s
+     - 160 s
+   * - gain
+     - 20
+     - 278 s
+     - 202 s
    * - whole
      - 3
-     - 11 min 40 s
-     - 11 min 44 s
-   * - gain
-     - 5
-     - 7 min 44 s
-     - 9 min 51 s
-   * - startup
-     - 3
-     - 7 min 17 s
-     - 7 min 20 s
+     - 589 s
+     - 57 s
    * - settling
      - 3
-     - 2 min 10 s
-     - 2 min 15 s
+     - 69 s
+     - 23 s
    * - buffer_loop
      - 3
-     - 1 min 29 s
-     - 1 min 30 s
-   * - supply
-     - 1
-     - 1 min 16 s
-     - 1 min 16 s
+     - 42 s
+     - 41 s
    * - testmode
      - 3
-     - 1 min 10 s
-     - 1 min 12 s
-   * - bias_loop
-     - 3
-     - 50 s
-     - 53 s
+     - 38 s
+     - 28 s
    * - trim_steps
      - 3
-     - 47 s
-     - 48 s
+     - 38 s
+     - 32 s
+   * - supply
+     - 1
+     - 52 s
+     - 16 s
+   * - bias_loop
+     - 3
+     - 19 s
+     - 16 s
+
+The test-mode hold went from 0.3 µs to 1.2 µs after these were measured (see
+the source array's notes), and ``whole`` holds its first code 10 µs, both of
+which lengthen quiet stretches only. The start-up bench was not timed here.
+The whole sign-off's time is given in the README.

@@ -6,7 +6,10 @@ cases through it at the worst corner. Each finding below names the case that
 failed, how much it matters, what the design does about it, and the bench or
 test that now watches it. A bench named here is a row of ``signoff run`` unless
 it says otherwise. Findings R1 to R13 come from the first review of the plan,
-P1 to P3 from a second reading of the plan and the specification.
+P1 to P3 from a second reading of the plan and the specification, and R14 to
+R20 from a review of the first circuit, which read its netlists, benches and
+waveforms from a clean-clone sign-off and ran the project's own benches on
+mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +133,91 @@ P1 to P3 from a second reading of the plan and the specification.
      - The trim computation scales the tap by the code it was read at, so
        readings at any code give the same trim.
      - ``tests/test_trim.py`` reads the same die at codes 0, 7, 16 and 31.
+   * - R14
+     - Test mode reads neither the load-to-ladder ratio nor the feedback
+       divider. With w 1 µm resistor units the two spread 0.28 % sigma, and
+       the gain bench over ten fixed seeds at tt left two dies outside ±0.5 %
+       after trim (+0.794 % and -0.517 %). The locked gain row runs without
+       mismatch.
+     - high
+     - The load, the ladder and the feedback divider are built from one
+       res_high_po unit of W 2.85 µm and L 51.42 µm (sigma 0.18 %): 25 units in
+       the load, 32 unit lengths to tap 16, 16 units a side in the divider,
+       which leaves sigma 0.058 % unseen by test mode. The gain bench takes its
+       readings and its sweep in one ngspice process through the shared
+       library, so both see the same die, and checks the supply and
+       temperature that each analysis ran at. The reference loop's nulling
+       resistor went to 23 kΩ for the ladder's added 0.54 pF.
+     - ``gain_mismatch`` at tt, slow and fast over five samples.
+   * - R15
+     - ``vbp`` starts at 0 V, so every unit runs at full drive until the
+       reference amplifier pulls it up, and with code 128 applied through the
+       ramp ``vout`` peaked at 1.96 V (fast, 1 µs ramp) against 0.30 V. The
+       start-up row judged only the ladder.
+     - high
+     - A ready detector (``ready_detector``) watches the Kelvin tap against
+       ``vref`` in a window wide enough for the amplifier's offset, and
+       ``vbp`` lifting clear of vss; a timer then powers the output buffer and,
+       about 3 µs later, raises ``ready``. Every steering cell gates its load
+       and test enables with ``ready``, so the sources sit at the dump whatever
+       the code, the test lines and ``rst_n`` do, and ``output_hold`` clamps
+       ``vout`` and keeps the buffer from winding up until then.
+     - ``startup_quiet`` (``vout`` within 1 LSB of 0 V until the ladder has
+       settled) and ``startup_overshoot`` (at most 2 % above its final value),
+       both ramps, every corner, with code 128 applied from t = 0; ``startup``.
+   * - R16
+     - The whole-circuit sequence set binary bits 1 to 3 only together, so
+       swapping code[1] and code[2] in the RTL left ``whole.error_lsb``
+       unchanged while the DNL became -4/+2 LSB.
+     - medium
+     - The sequence ends 31, 17, 18, 20, 24, handing each binary source over
+       to the next larger one, and ``whole`` prints the worst error of a step
+       of 16 codes or fewer. With the swap planted in a copy, the typical run
+       gives ``step_error_lsb`` 4.00 LSB and ``error_lsb`` 2.05 LSB, against
+       0.012 and 0.078 LSB on the design.
+     - ``function_steps`` at every corner, ``function_tt``, ``function``.
+   * - R17
+     - Every res_high_po was netlisted at w 1.0 µm, a width the kit does not
+       make.
+     - medium
+     - Every res_high_po is at a kit width: the matched unit at W 2.85 µm and
+       the others at W 0.69 µm in pieces of about 100 µm. Tap 16 is 32 unit
+       lengths with 32 heads, against the load's equal count, so the code-16
+       ratio holds over temperature.
+     - ``trim_steps``, ``gain_error``, ``gain_mismatch``.
+   * - R18
+     - ``gate_crossing`` passes up to 0.5 V, but at the slow corner a switch
+       stops conducting above about 0.15 V, and only s1's drain was probed.
+     - medium
+     - ``settling`` probes the drain of every source and prints the largest
+       rise or dip in the 300 ns after each code step (9 to 63 mV on the
+       design), held to 150 mV. The crossing level stays printed and stays a
+       row, now the worse of s1 and s18. The planted mirrored-driver fault
+       crosses at 1.2 to 1.3 V but moves the drains only 26 to 36 mV (slow and
+       tt), because its slow edge leaves both switches off for about 1 ns, in
+       which 16 units charge the drain's 90 fF by about 35 mV. That fault is
+       caught by ``gate_crossing`` and not by the new row.
+     - ``drain_excursion`` and ``gate_crossing`` at every corner.
+   * - R19
+     - CI took 31 to 41 minutes on the schematic, with ngspice solving on
+       Sparse 1.3.
+     - medium
+     - KLU in the sign-off's ngspice options. The gain bench stops its sweep at
+       code 16 and shortens its holds (4 min 38 s to 3 min 22 s side by side,
+       the figure moved 0.007 %). A trial of shorter holds in the other benches
+       was not kept: with the drawn array's larger output nodes the one-unit
+       source needs about 1 µs to settle at the test pin, and the test-mode
+       hold went up to 1.2 µs instead.
+     - The bench wall-time table in the design notes.
+   * - R20
+     - A step from code 16 to 255 overshot at the buffered output by 101 to
+       144 mV after slewing at 2.5 V/µs, a 20 % overvoltage on the buck's
+       rail, while the settling row passed.
+     - high
+     - The output source could not follow the first stage, whose output then
+       fell until the output NMOS turned off. The first stage now slews at
+       half its former rate (tail and sinks at 6.25 µA) and the output source
+       carries 75 µA, so the first stage sets the slew and never winds up.
+       ``settling`` reads no overshoot or undershoot at any corner.
+     - ``step_overshoot`` and ``step_undershoot`` (11 mV) and ``settling`` at
+       every corner.

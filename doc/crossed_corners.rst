@@ -1,0 +1,190 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with a cold, low supply and fast ones
+with a hot, high supply. The specification's ranges also allow the crossings
+below, so each block's shortest bench was run once at every crossing, and the
+whole DAC at two of them. These runs are not part of CI. ``make crossed`` runs
+them from ``crossed/krisetdac.toml`` and ``crossed/source_array.toml``, which
+include the sign-off configurations and add the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 105 °C
+     - high
+   * - ff_cold
+     - ff
+     - 1.62 V
+     - -40 °C
+     - low
+   * - sf_cold, sf_hot
+     - sf
+     - 1.62 V, 1.98 V
+     - -40 °C, 105 °C
+     - typical
+   * - fs_cold, fs_hot
+     - fs
+     - 1.62 V, 1.98 V
+     - -40 °C, 105 °C
+     - typical
+   * - ss_low_res
+     - ss
+     - 1.62 V
+     - -40 °C
+     - low
+   * - ff_high_res
+     - ff
+     - 1.98 V
+     - 105 °C
+     - high
+
+Every run below is ``make crossed`` at commit 4079374, with the source array
+extracted from its layout and every other block on its schematic, no mismatch.
+That commit predates the start-up hold (ready detector and output hold), so
+those two blocks were not run at the crossings. The test-mode runs were
+repeated at the same commit with the 1.2 µs hold of commit 74e3b51, for the
+reason given under Test mode.
+
+Block benches
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference loop PM (``bias_loop``)
+     - Buffer PM (``buffer_loop``)
+     - Code-16 error (``buffer_loop``)
+     - Trim step error (``trim_steps``)
+     - Test-mode error (``testmode``)
+     - Gate-line load (``gate_load``)
+   * - ss_hot
+     - 69.8°
+     - 83.0°
+     - -0.023 mV
+     - 0.049 %
+     - 0.122 %
+     - 17.2 pF
+   * - ff_cold
+     - 59.9°
+     - 79.3°
+     - 0.034 mV
+     - 0.051 %
+     - 0.011 %
+     - 18.4 pF
+   * - sf_cold
+     - 65.5°
+     - 81.8°
+     - 0.042 mV
+     - 0.026 %
+     - 0.012 %
+     - 18.5 pF
+   * - sf_hot
+     - 69.8°
+     - 81.2°
+     - -0.077 mV
+     - 0.039 %
+     - 0.170 %
+     - 17.1 pF
+   * - fs_cold
+     - 59.2°
+     - 81.8°
+     - 0.031 mV
+     - 0.026 %
+     - 0.012 %
+     - 18.4 pF
+   * - fs_hot
+     - 67.0°
+     - 81.2°
+     - -0.073 mV
+     - 0.039 %
+     - 0.065 %
+     - 17.1 pF
+   * - ss_low_res
+     - 61.6°
+     - 79.3°
+     - 0.044 mV
+     - 0.051 %
+     - 0.010 %
+     - 18.5 pF
+   * - ff_high_res
+     - 68.9°
+     - 83.0°
+     - -0.098 mV
+     - 0.049 %
+     - 0.089 %
+     - 17.0 pF
+
+Every row holds at every crossing. The reference loop keeps the least margin
+at the two cold crossings with fast NMOS (59.2° at fs_cold, 59.9° at ff_cold),
+against the 55° limit and the 60° the design aims for. On the schematic array
+the ff_cold margin was 64°, so the drawn array's wiring takes about 4°. That
+shortfall against 60° is listed in ``signoff/pending``.
+
+Test mode
+---------
+
+The first test-mode runs at the crossings used a 0.3 µs hold and read the
+one-unit source s18 1.14 % (ss_hot), 1.09 % (sf_hot), 3.21 % (fs_hot) and
+2.93 % (ff_high_res) off, against the 1 % limit. The drawn array gives each
+output about 0.5 pF of track and bus, which the one-unit source charges through
+its switch's 5 µS, so the reading had not settled. With the hold at 1.2 µs
+every crossing reads under 0.2 %, as the table shows.
+
+Whole DAC
+---------
+
+The whole DAC ran at ss_hot, which had read the worst test-mode error, and at
+ff_cold, the fast corner's crossing with the least reference-loop margin. fs_cold
+has 0.7° less margin than ff_cold and was not run as a whole DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - INL, load node (``linearity``)
+     - 0.0024 LSB
+     - 0.0019 LSB
+   * - DNL, load node (``linearity``)
+     - 0.0032 LSB
+     - 0.0028 LSB
+   * - Offset (``linearity``)
+     - 0.078 mV
+     - 0.033 mV
+   * - Buffer's own fit (``linearity``)
+     - 0.499 mV
+     - 0.007 mV
+   * - Gain error after trim (``gain``)
+     - -0.022 %
+     - 0.037 %
+   * - Gain error, vref 0.564 V and 0.636 V (``gain``)
+     - 0.056 %, 0.173 %
+     - 0.191 %, 0.175 %
+   * - Settling, 16 to 255 and back (``settling``)
+     - 0.96 µs, 1.56 µs
+     - 0.40 µs, 0.52 µs
+   * - Overshoot (``settling``)
+     - 0.014 mV
+     - 0.115 mV
+   * - Drain excursion (``settling``)
+     - 54 mV
+     - 65 mV
+   * - Start-up, worst ramp (``startup``)
+     - 3.5 µs
+     - 4.2 µs
+
+Nothing failed in the whole-DAC runs. The buffer's own fit at ss_hot, 0.5 mV
+against the 1 mV row, is the largest figure relative to its limit. The falling
+step at ss_hot settles in 1.56 µs, inside the 2 µs that the rising step is held
+to.

@@ -2,7 +2,7 @@
 
 krisetdac is an 8-bit segmented current-steering DAC that sets the dynamic-voltage-scaling target of a buck controller on a SKY130 power-management chip. It steps 2.34 mV over 0 to 0.6 V and drives the buck's 20 pF reference input through a gain-of-2 buffer. Five trim pins scale the full scale over ±8 % in 0.5 % steps, and a test mode lets the production tester read each current source alone.
 
-A reference amplifier forces the 0.6 V bench reference across a res_high_po ladder, and its output `vbp` sets the gate of every unit current source, so the unit current is V/R. The 255 source units form 15 thermometer sources of 16 units and four binary sources of 8, 4, 2 and 1. Each source is steered to the 6 kΩ load, to the dump or to the test pin by three lvt switches whose make-before-break drivers keep one switch conducting through every change of state. The load is two ladder units in parallel, so the full scale is a resistor ratio.
+A reference amplifier forces the 0.6 V bench reference across a res_high_po ladder, and its output `vbp` sets the gate of every unit current source, so the unit current is V/R. The 255 source units form 15 thermometer sources of 16 units and four binary sources of 8, 4, 2 and 1. Each source is steered to the 6 kΩ load, to the dump or to the test pin by three lvt switches whose make-before-break drivers keep one switch conducting through every change of state. The load, the ladder and the buffer's feedback divider are built from one matched 6 kΩ res_high_po unit (W 2.85 µm), so the full scale is a resistor ratio that test mode need not read. At power-up a ready detector on the reference loop holds every source at the dump and the buffer's output low until the loop has settled.
 
 ```
    bias_core ──ib_amp──► reference_amp ◄── vref
@@ -54,8 +54,10 @@ The transfer curve above comes from `make sim` at commit d95b5ec: the typical co
 The project needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Python 3 and the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every miss is on the pending list.
 
 ```
-make sim     # the whole DAC at the typical corner; writes doc/transfer_tt.png
-make check   # the Python tests, then signoff run on every configuration, then signoff/pending
+make sim       # the whole DAC at the typical corner; writes doc/transfer_tt.png
+make layout    # the source array in Magic, under build/layout
+make check     # the Python tests, then signoff run on every configuration, then signoff/pending
+make crossed   # each block's bench at the crossed corners, outside CI (doc/crossed_corners.rst)
 ```
 
 `make check` is the test command that CI runs (`.ci/run`). A full `make check` took 35 minutes on 8 cores in a clean clone. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
@@ -68,7 +70,9 @@ make check   # the Python tests, then signoff run on every configuration, then s
 | `rtl/` | the control logic in SystemVerilog |
 | `benches/` | ngspice testbenches, the gain bench in Python, and the shared stimulus (`stimulus.spice`, written by `stimulus.py`) |
 | `model/` | measurement code (INL, DNL, best fit, settling, loop gain, phase margin, trim) used by the benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic script that draws the source array, and `render.py`, which draws `doc/source_array.png` from the built layout |
+| `signoff/` | the sign-off configurations (`krisetdac.toml` for the whole DAC, `source_array.toml` for the drawn array), the locked limits and the pending list |
+| `crossed/` | configurations for the crossed corners, which CI does not run |
 | `tests/` | tests of the measurement and trim code, and planted faults under `tests/faults/` |
 | `doc/` | design review, design notes and plots |
 
@@ -82,7 +86,7 @@ make check   # the Python tests, then signoff run on every configuration, then s
 | itest | analog | test pin, forced to 0.3 V by the tester |
 | trim0 to trim4 | input | trim code, 16 (10000b) nominal |
 | clk | input | 20 MHz code clock |
-| rst_n | input | asynchronous reset, every source to the dump |
+| rst_n | input | asynchronous reset, every source to the dump; it may be released at any time during power-up, because the sources stay at the dump until the internal ready detector has seen the reference loop settle (about 6 µs after it does), whatever `rst_n` and the code inputs do |
 | code[7:0] | input | DAC code |
 | test_en, test_step | input | test mode (the sequencer is not built yet) |
 
