@@ -49,8 +49,7 @@ include the sign-off configurations and add the corners.
 
 Every run below is ``make crossed`` at commit 4079374, with the source array
 extracted from its layout and every other block on its schematic, no mismatch.
-That commit predates the start-up hold (ready detector and output hold), so
-those two blocks were not run at the crossings. The test-mode runs were
+The test-mode runs were
 repeated at the same commit with the 1.2 µs hold of commit 74e3b51, for the
 reason given under Test mode.
 
