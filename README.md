@@ -16,34 +16,42 @@ A reference amplifier forces the 0.6 V bench reference across a res_high_po ladd
 
 ## Results
 
-Every figure below comes from a sign-off run on the schematic netlists, since no block is drawn yet. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner.
+The figures below come from the clean-clone run of `.ci/run` at commit 87bd78e (run C). Every bench simulates the source array extracted from its layout, with capacitance, and every other block on its schematic netlist with estimated wire loads. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner (5 for `gain_mismatch`). Crossed corners are recorded apart, in [doc/crossed_corners.rst](doc/crossed_corners.rst).
 
-| Row | Limit | Worst | Where | Run |
-|---|---|---|---|---|
-| INL at the load node (`inl`) | ≤ 1.0 LSB | 0.258 LSB | slow, sample 5 | L |
-| INL, stretch (`inl_stretch`) | ≤ 0.5 LSB | 0.258 LSB | slow, sample 5 | L |
-| DNL at the load node (`dnl`) | ≤ 0.5 LSB | 0.318 LSB | slow, sample 6 | L |
-| Best-fit offset, codes 16 to 255 (`offset`) | ±20 mV | -7.86 mV | slow, sample 10 | L |
-| Gain error after trim (`gain_error`) | ±0.5 % | 0.063 % | slow, trim code 16 | L |
-| Settling, code 16 to 255, ½ LSB (`settling`) | ≤ 2 µs | 0.571 µs | slow | F |
-| Buffer phase margin at 20 pF (`buffer_pm`) | ≥ 55° | 70.5° | fast, code 255 | F |
-| Reference loop phase margin (`bias_pm`) | ≥ 55° | 65.4° | slow | F |
-| Start-up after 1 µs and 1 ms ramps (`startup`) | ≤ 50 µs | 6.10 µs | slow, 1 µs ramp | F |
-| Test-mode current against normal mode (`test_current`) | ≤ 1 % | 0.067 % | fast, s18 | F |
-| Supply current, worst code (`supply_current`) | ≤ 340 µA | 161 µA | tt | F |
-| Whole circuit through its logic, typical (`function_tt`) | ≤ 2 LSB | 0.071 LSB | tt | F |
-| Whole circuit through its logic (`function`) | ≤ 2 LSB | 0.189 LSB | fast | F |
-| Model INL against transistors (`model_inl`) | ≤ 0.2 LSB | not built | | |
-| Logic bench, reset test, flow slack and violations | | not built | | |
-| Gain error with the reference 6 % off (`gain_reference_offset`, own) | ±0.5 % | 0.219 % | tt, vref 0.636 V, trim code 5 | L |
-| Trim step error, 32 codes (`trim_steps`, own) | ≤ 0.1 % | 0.053 % | fast | F |
-| Buffer's own deviation from its best-fit line (`buffer_fit`, own) | ≤ 1 mV | 0.336 mV | fast, sample 10 | L |
-| Buffered code 16 against twice the load node (`buffer_code16`, own) | ±1 mV | 0.078 mV | slow | F |
-| Load and dump gate crossing during a code step (`gate_crossing`, own) | ≤ 0.5 V | 0.002 V | tt | F |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| INL at the load node (`inl`) | ≤ 1.0 LSB | 0.370 LSB | slow, sample 10 |
+| INL, stretch (`inl_stretch`) | ≤ 0.5 LSB | 0.370 LSB | slow, sample 10 |
+| DNL at the load node (`dnl`) | ≤ 0.5 LSB | 0.264 LSB | slow, sample 5 |
+| Best-fit offset, codes 16 to 255 (`offset`) | ±20 mV | -8.38 mV | slow, sample 8 |
+| Gain error after trim (`gain_error`) | ±0.5 % | 0.049 % | slow |
+| Settling, code 16 to 255, ½ LSB (`settling`) | ≤ 2 µs | 0.702 µs | slow |
+| Buffer phase margin at 20 pF (`buffer_pm`) | ≥ 55° | 79.1° | fast |
+| Reference loop phase margin (`bias_pm`) | ≥ 55° | 64.1° | fast |
+| Start-up after 1 µs and 1 ms ramps (`startup`) | ≤ 50 µs | 6.04 µs | slow |
+| Test-mode current against normal mode (`test_current`) | ≤ 1 % | 0.066 % | fast |
+| Supply current, worst code (`supply_current`) | ≤ 340 µA | 161 µA | tt |
+| Whole circuit through its logic, typical (`function_tt`) | ≤ 2 LSB | 0.075 LSB | tt |
+| Whole circuit through its logic (`function`) | ≤ 2 LSB | 0.087 LSB | slow |
+| Model INL against transistors (`model_inl`) | ≤ 0.2 LSB | not built |  |
+| Logic bench, reset test, flow slack and violations |  | not built |  |
+| Gain error over mismatch, 5 samples (`gain_mismatch`, own) | ±0.5 % | 0.401 % | slow, sample 5 |
+| Gain error with the reference 6 % off (`gain_reference_offset`, own) | ±0.5 % | 0.184 % | tt, vref 0.636 V |
+| Trim step error, 32 codes (`trim_steps`, own) | ≤ 0.1 % | 0.017 % | fast |
+| Buffer's own deviation from its best-fit line (`buffer_fit`, own) | ≤ 1 mV | 0.384 mV | fast, sample 8 |
+| Buffered code 16 against twice the load node (`buffer_code16`, own) | ±1 mV | -0.079 mV | fast |
+| Overshoot of the 16-to-255 step (`step_overshoot`, own) | ≤ 11 mV | 0.097 mV | fast |
+| Undershoot of the 255-to-16 step (`step_undershoot`, own) | ≤ 11 mV | 0 mV | every corner |
+| Load and dump gate crossing during a code step (`gate_crossing`, own) | ≤ 0.5 V | 0.017 V | fast |
+| Largest drain excursion during a code step (`drain_excursion`, own) | ≤ 150 mV | 57.6 mV | slow |
+| Worst step of 16 codes or fewer through the logic (`function_steps`, own) | ≤ 0.5 LSB | 0.0097 LSB | slow |
+| Gate-line capacitance of the drawn array (`gate_load`, source_array) | ≤ 20 pF | 18.5 pF | slow |
 
-Run F is `signoff run signoff/krisetdac.toml` at commit 9d37c16, run L is `signoff sim signoff/krisetdac.toml linearity gain` at commit 0d0207e, which changed only those two benches. Both simulate the schematic netlists of every block, with estimated wire loads. The planted fault (mirrored steering drivers) moves `gate_crossing` from 0.002 V to between 1.10 and 1.55 V, and run F's fault check passed.
+Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction in run C, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should.
 
-Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`.
+![Source array layout](doc/source_array.png)
+
+The source array above is rendered by `layout/render.py` from the layout that `make layout` builds: 17 rows of 16 unit slots in a ring of dummies, the output tracks over them, and the buses under them. The placement and its reasons are in `layout/source_array.tcl`.
 
 ![Transfer curve at the typical corner](doc/transfer_tt.png)
 
@@ -51,7 +59,7 @@ The transfer curve above comes from `make sim` at commit d95b5ec: the typical co
 
 ## Use
 
-The project needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Python 3 and the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every miss is on the pending list.
+The project needs ngspice 45 with its shared library and its Icarus co-simulation library, Icarus Verilog, Magic, Python 3 and the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every miss is on the pending list.
 
 ```
 make sim       # the whole DAC at the typical corner; writes doc/transfer_tt.png
@@ -60,7 +68,7 @@ make check     # the Python tests, then signoff run on every configuration, then
 make crossed   # each block's bench at the crossed corners, outside CI (doc/crossed_corners.rst)
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 35 minutes on 8 cores in a clean clone. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
+`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 37 minutes on 8 cores in a clean clone (run C), with other simulations sharing the machine. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
 
 ## Layout of the repository
 
