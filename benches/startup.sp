@@ -8,7 +8,8 @@ vss vss 0 0
 vref vref_pin 0 {vref}
 rref vref_pin vref 100
 
-* the enables follow the supply, as the logic does
+* code 128 from the start, as from logic out of reset or a live code bus; the enables
+* follow the supply
 vcode code 0 128
 xcode code en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 vdd code_sweep
 xtest tst0 tst1 tst2 tst3 tst4 tst5 tst6 tst7 tst8 tst9 tst10 tst11 tst12 tst13 tst14 tst15 tst16 tst17 tst18 tref test_idle
@@ -26,11 +27,11 @@ xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 cload vout 0 20p
 
 .control
-save v(xdut.xcore.ref) v(xdut.xcore.vbp) v(vout)
+save v(xdut.xcore.ref) v(xdut.xcore.vbp) v(vout) v(xdut.xcore.ready)
 tran 5n 61u uic
-wrdata startup_fast.txt v(xdut.xcore.ref) v(xdut.xcore.vbp) v(vout)
+wrdata startup_fast.txt v(xdut.xcore.ref) v(xdut.xcore.vbp) v(vout) v(xdut.xcore.ready)
 alterparam ramp=1m
 reset
 tran 100n 1.06m uic
-wrdata startup_slow.txt v(xdut.xcore.ref) v(xdut.xcore.vbp) v(vout)
+wrdata startup_slow.txt v(xdut.xcore.ref) v(xdut.xcore.vbp) v(vout) v(xdut.xcore.ready)
 .endc

@@ -154,20 +154,6 @@ Buffer phase margin lost to the divider's poly
    the upper string keeps the divider at 2:1 above the buffer's crossover and
    restores the margin.
 
-Start-up
---------
-
-Start-up hold left the operating point unsolvable
-   The first ready detector (a window on the Kelvin tap, a check that vbp has
-   lifted, a timer, and a clamp on the output) met the two start-up rows at
-   tt, slow and fast, but in a clean-clone sign-off the DC operating point of
-   ``linearity`` failed (gmin and source stepping both gave up) on slow
-   samples 3 and 6. ngspice then starts the transient from its own guess, the
-   detector times out from scratch, and on sample 3 the codes read in the first
-   microseconds came out wrong (INL 199 LSB). The detector was taken out again.
-   Its next form needs a single DC solution from every start, which a timer
-   and a latch do not give without care.
-
 Steering cell
 -------------
 

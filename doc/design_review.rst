@@ -155,15 +155,16 @@ mismatch samples.
        ramp ``vout`` peaked at 1.96 V (fast, 1 µs ramp) against 0.30 V. The
        start-up row judged only the ladder.
      - high
-     - Not fixed yet. A ready detector on the reference loop that held every
-       source at the dump and the output low until the loop had settled was
-       built and met both new start-up rows at every corner, but with it the
-       DC operating point failed to converge on two of ten slow-corner
-       mismatch samples of ``linearity`` in a clean-clone run, and on one of
-       them the first readings were taken while the detector was still timing
-       out (INL 199 LSB). It was taken out again until its operating point is
-       robust.
-     - Listed in ``signoff/pending``; ``startup`` still judges the ladder only.
+     - A ready detector (``ready_detector``) watches the Kelvin tap against
+       ``vref`` in a window wide enough for the amplifier's offset, and
+       ``vbp`` lifting clear of vss; a timer then powers the output buffer and,
+       about 3 µs later, raises ``ready``. Every steering cell gates its load
+       and test enables with ``ready``, so the sources sit at the dump whatever
+       the code, the test lines and ``rst_n`` do, and ``output_hold`` clamps
+       ``vout`` and keeps the buffer from winding up until then.
+     - ``startup_quiet`` (``vout`` within 1 LSB of 0 V until the ladder has
+       settled) and ``startup_overshoot`` (at most 2 % above its final value),
+       both ramps, every corner, with code 128 applied from t = 0; ``startup``.
    * - R16
      - The whole-circuit sequence set binary bits 1 to 3 only together, so
        swapping code[1] and code[2] in the RTL left ``whole.error_lsb``

@@ -157,3 +157,42 @@ def crossing_level(time, first, second, start, end):
     times, levels = time[window], first[window]
     share = difference[index] / (difference[index] - difference[index + 1])
     return float(levels[index] + share * (levels[index + 1] - levels[index]))
+
+
+def settled_at(time, signal, tolerance, dwell, final=None):
+    """Earliest time from which the signal stays within tolerance of its final value for dwell.
+
+    The final value is the last sample unless given. A brief excursion later, such as a
+    load switched on after the signal has settled, does not move the answer."""
+    time, signal = _vectors(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if tolerance <= 0 or dwell <= 0:
+        raise MeasureError("the tolerance and the dwell must be positive")
+    target = signal[-1] if final is None else final
+    inside = np.abs(signal - target) <= tolerance
+    # each run of samples inside the band, from its first sample to the first one outside
+    edges = np.diff(np.concatenate(([0], inside.astype(int), [0])))
+    starts, ends = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0]
+    for start, end in zip(starts, ends):
+        left = time[end] if end < len(time) else time[-1]
+        if left - time[start] >= dwell:
+            return float(time[start])
+    raise MeasureError("the signal never stays within the tolerance for the dwell")
+
+
+def largest_before(time, signal, until):
+    """Largest magnitude of the signal at or before a time."""
+    time, signal = _vectors(time, signal)
+    if not time[0] <= until <= time[-1]:
+        raise MeasureError(f"{until:g} s lies outside the record")
+    return float(np.max(np.abs(signal[time <= until])))
+
+
+def overshoot_pct(signal, final=None):
+    """Peak of the signal above its final value, in percent of the final value, never below 0."""
+    (signal,) = _vectors(signal)
+    target = signal[-1] if final is None else final
+    if target <= 0:
+        raise MeasureError("the final value must be positive")
+    return float(max(signal.max() - target, 0.0) / target * 100)

@@ -141,19 +141,31 @@ def bias_loop(folder):
 
 STARTUP_BAND = 0.01
 RAMPS_S = {"fast": 1e-6, "slow": 1e-3}
+# the ladder counts as settled once it has held its 1 % band this long, so that the small
+# kick it takes when the sources are released to the load is not read as unsettled
+LADDER_DWELL_S = 2e-6
 
 
 def startup(folder):
     figures = {}
     for name, ramp in RAMPS_S.items():
-        data = read_table(folder / f"startup_{name}.txt", 6)
-        time, ladder = data[:, 0], data[:, 1]
+        data = read_table(folder / f"startup_{name}.txt", 8)
+        time, ladder, vout, ready = data[:, 0], data[:, 1], data[:, 5], data[:, 7]
         final = ladder[-1]
         if final <= 0:
             raise measure.MeasureError(f"the reference never came up after the {name} ramp")
         figures[f"{name}_us"] = measure.settling_time(time, ladder, ramp, STARTUP_BAND * final) * 1e6
         figures[f"{name}_vbp_v"] = data[-1, 3]
+        settled = measure.settled_at(time, ladder, STARTUP_BAND * final, LADDER_DWELL_S)
+        figures[f"{name}_settled_us"] = settled * 1e6
+        figures[f"{name}_early_mv"] = measure.largest_before(time, vout, settled) * 1e3
+        figures[f"{name}_peak_pct"] = measure.overshoot_pct(vout)
+        if ready[-1] <= 0 or not np.any(ready < ready[-1] / 2):
+            raise measure.MeasureError(f"ready never rose after the {name} ramp")
+        figures[f"{name}_ready_us"] = time[np.nonzero(ready < ready[-1] / 2)[0][-1] + 1] * 1e6
     figures["time_us"] = max(figures["fast_us"], figures["slow_us"])
+    figures["vout_early_mv"] = max(figures["fast_early_mv"], figures["slow_early_mv"])
+    figures["vout_peak_pct"] = max(figures["fast_peak_pct"], figures["slow_peak_pct"])
     return figures
 
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, best_fit, crossing_level, double_injection, fit_deviation, linearity, phase_margin,
-                           sequence_error, settling_time, step_error)
+from model.measure import (MeasureError, best_fit, crossing_level, double_injection, fit_deviation, largest_before, linearity,
+                           overshoot_pct, phase_margin, settled_at, sequence_error, settling_time, step_error)
 
 CODES = np.arange(256.0)
 
@@ -246,3 +246,60 @@ def test_crossing_level_refuses_waveforms_that_never_cross():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasureError):
         crossing_level(time, np.full(101, 1.8), np.zeros(101), 0, 10e-9)
+
+
+def ringing_ladder(final=0.65, settle=4e-6, end=20e-6, kick_at=None):
+    """A ladder that overshoots, rings into its band by settle and, if asked, takes a kick later."""
+    time = np.linspace(0, end, 20001)
+    # rings 10 % about its final value, passing through the band twice a period, until settle
+    signal = final * (1 + 0.1 * np.cos(2 * np.pi * time / 2e-6))
+    signal[time >= settle] = final * (1 + 0.005 * np.exp(-(time[time >= settle] - settle) / 1e-6))
+    if kick_at is not None:
+        signal[(time >= kick_at) & (time < kick_at + 0.3e-6)] *= 1.03
+    return time, signal
+
+
+def test_settled_at_finds_the_entry_into_the_band():
+    time, signal = ringing_ladder()
+    assert settled_at(time, signal, 0.0065, 2e-6) == pytest.approx(4e-6, abs=2e-9)
+
+
+def test_settled_at_ignores_a_late_kick_but_not_an_early_one():
+    time, signal = ringing_ladder(kick_at=10e-6)
+    assert settled_at(time, signal, 0.0065, 2e-6) == pytest.approx(4e-6, abs=2e-9)
+    time, signal = ringing_ladder(kick_at=5e-6)
+    assert settled_at(time, signal, 0.0065, 2e-6) == pytest.approx(5.3e-6, abs=2e-9)
+
+
+def test_settled_at_refuses_bad_input():
+    time, signal = ringing_ladder()
+    with pytest.raises(MeasureError):
+        settled_at(time, signal, 0.0065, 30e-6)
+    with pytest.raises(MeasureError):
+        settled_at(time, signal, 0, 2e-6)
+    with pytest.raises(MeasureError):
+        settled_at(time[::-1], signal, 0.0065, 2e-6)
+    with pytest.raises(MeasureError):
+        settled_at(time, np.where(time > 1e-5, np.nan, signal), 0.0065, 2e-6)
+
+
+def test_largest_before_takes_magnitudes_in_both_orders():
+    time = np.linspace(0, 10e-6, 1001)
+    first = np.where(np.abs(time - 2e-6) < 1e-8, 1.5e-3, 0.0) + np.where(np.abs(time - 3e-6) < 1e-8, -2.5e-3, 0.0)
+    second = -first
+    for signal in (first, second):
+        assert largest_before(time, signal, 4e-6) == pytest.approx(2.5e-3, rel=1e-9)
+    assert largest_before(time, first, 2.5e-6) == pytest.approx(1.5e-3, rel=1e-9)
+    with pytest.raises(MeasureError):
+        largest_before(time, first, 11e-6)
+
+
+def test_overshoot_pct_of_a_known_peak():
+    signal = np.array([0.0, 0.1, 0.306, 0.302, 0.3])
+    assert overshoot_pct(signal) == pytest.approx(2.0, rel=1e-9)
+    assert overshoot_pct(signal[::-1][1:].tolist() + [0.3]) == pytest.approx(2.0, rel=1e-9)
+    assert overshoot_pct(np.array([0.0, 0.2, 0.29, 0.3])) == 0.0
+    with pytest.raises(MeasureError):
+        overshoot_pct(np.array([0.3, 0.1, 0.0]))
+    with pytest.raises(MeasureError):
+        overshoot_pct(np.array([0.3]))

@@ -1,0 +1,89 @@
+* power-up ready detector on the reference loop
+.subckt ready_detector vdd vss vref fb vbp ib_amp asleep ready
+
+* We call the loop settled once two things hold together: the Kelvin tap is within a wide
+* window around vref, and vbp has lifted clear of vss, so the amplifier is regulating and
+* not pinned at its rail. A timer then runs down from vdd: asleep falls at about 3 us,
+* which powers the output buffer, and ready rises at about 6 us.
+
+* bias, mirrored from the amplifier's diode on ib_amp
+* Each ratio is built from one unit, because a narrow pfet carries far more than its share
+* of the 8/4 diode (0.29 uA at tt for 1/4, not 0.125 uA).
+* window tail three units, comparator references one each
+xbt wtail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+xbra lowa ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbrb lowb ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* window on the tap
+* The window must hold the amplifier's own offset (6.6 mV sigma at the ladder top), so
+* its edges sit where one side of the pair carries a third of the tail, about 80 mV out.
+* two w 0.69 pieces a side, 100 kohm each
+xwra1 wtail wma vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xwra2 wma wsa vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xwrb1 wtail wmb vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xwrb2 wmb wsb vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xwa wda fb wsa wtail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwb wdb vref wsb wtail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwda wda wda vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwdb wdb wdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lowa falls while the tap is not too high, lowb while it is not too low
+xwma lowa wda vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwmb lowb wdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* headroom on vbp
+* A cell at vss against three alike at vbp: pinned falls once the one at vss carries more
+* than the three together. At power-up the amplifier holds vbp at vss, so it cannot.
+xhf hd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhd hd hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhm pinned hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhv pinned vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
+
+* all three at once
+xgp1 g1 lowa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xgp2 g2 lowb g1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xgp3 settled pinned g2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xgn1 settled lowa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn2 settled lowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn3 settled pinned vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* timer, held at vdd until settled
+* The capacitor to vdd carries the timer up with the supply ramp, and it runs down on one
+* unit while settled. Out of that state only a keeper of a few nA pulls it back up, so a
+* lapse after ready never drops the output, and a DC solver that meets the loop unsettled
+* on its way (gmin stepping does, down to about 3e-8 S) keeps ready and the steering where
+* they end up instead of flipping them.
+* 0.8 pF, about 6 us to ready at tt
+xct vdd timer sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xtk1 tk1 ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtk2 tk2 ib_amp tk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtus timer settled tk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtdp tbias ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtdd tbias tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtdm tsink tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtds timer settled tsink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* asleep, from a high threshold on the timer
+* The weak nfet puts the trip just under vdd less a pfet threshold, about 2 us ahead of
+* ready. The capacitor to vdd carries asleep up with the supply from the start, before
+* the inverters can drive it.
+xwkp stirring timer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwkn stirring timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xasp asleep stirring vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xasn asleep stirring vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.1 pF
+xasc vdd asleep sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* ready, from a Schmitt trigger on the timer
+xsp1 sp timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsp2 done timer sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsp3 sp done vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn1 done timer sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn2 sn timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn3 sn done vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdop undone done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdon undone done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drives 38 gate inputs in the steering cells
+xop ready undone vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon ready undone vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends ready_detector

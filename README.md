@@ -2,7 +2,7 @@
 
 krisetdac is an 8-bit segmented current-steering DAC that sets the dynamic-voltage-scaling target of a buck controller on a SKY130 power-management chip. It steps 2.34 mV over 0 to 0.6 V and drives the buck's 20 pF reference input through a gain-of-2 buffer. Five trim pins scale the full scale over ±8 % in 0.5 % steps, and a test mode lets the production tester read each current source alone.
 
-A reference amplifier forces the 0.6 V bench reference across a res_high_po ladder, and its output `vbp` sets the gate of every unit current source, so the unit current is V/R. The 255 source units form 15 thermometer sources of 16 units and four binary sources of 8, 4, 2 and 1. Each source is steered to the 6 kΩ load, to the dump or to the test pin by three lvt switches whose make-before-break drivers keep one switch conducting through every change of state. The load, the ladder and the buffer's feedback divider are built from one matched 6 kΩ res_high_po unit (W 2.85 µm), so the full scale is a resistor ratio that test mode need not read.
+A reference amplifier forces the 0.6 V bench reference across a res_high_po ladder, and its output `vbp` sets the gate of every unit current source, so the unit current is V/R. The 255 source units form 15 thermometer sources of 16 units and four binary sources of 8, 4, 2 and 1. Each source is steered to the 6 kΩ load, to the dump or to the test pin by three lvt switches whose make-before-break drivers keep one switch conducting through every change of state. The load, the ladder and the buffer's feedback divider are built from one matched 6 kΩ res_high_po unit (W 2.85 µm), so the full scale is a resistor ratio that test mode need not read. At power-up a ready detector on the reference loop holds every source at the dump and the buffer's output low until the loop has settled.
 
 ```
    bias_core ──ib_amp──► reference_amp ◄── vref
@@ -94,7 +94,7 @@ make crossed   # each block's bench at the crossed corners, outside CI (doc/cros
 | itest | analog | test pin, forced to 0.3 V by the tester |
 | trim0 to trim4 | input | trim code, 16 (10000b) nominal |
 | clk | input | 20 MHz code clock |
-| rst_n | input | asynchronous reset, every source to the dump |
+| rst_n | input | asynchronous reset, every source to the dump; it may be released at any time during power-up, because the sources stay at the dump until the internal ready detector has seen the reference loop settle (about 6 µs after it does), whatever `rst_n` and the code inputs do |
 | code[7:0] | input | DAC code |
 | test_en, test_step | input | test mode (the sequencer is not built yet) |
 
