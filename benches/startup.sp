@@ -27,11 +27,14 @@ xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 cload vout 0 20p
 
 .control
+* Steps are capped at 10 ns for the fast ramp and 250 ns for the slow one, and the
+* simulator still shortens them at every edge. Steps of 5 ns and 100 ns took twice as
+* long and moved no figure by a tenth of its margin.
 save v(xdut.xcore.ref) v(xdut.xcore.vbp) v(vout) v(xdut.xcore.ready)
-tran 5n 61u uic
+tran 5n 45u 0 10n uic
 wrdata startup_fast.txt v(xdut.xcore.ref) v(xdut.xcore.vbp) v(vout) v(xdut.xcore.ready)
 alterparam ramp=1m
 reset
-tran 100n 1.06m uic
+tran 100n 1.04m 0 250n uic
 wrdata startup_slow.txt v(xdut.xcore.ref) v(xdut.xcore.vbp) v(vout) v(xdut.xcore.ready)
 .endc

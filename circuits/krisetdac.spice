@@ -41,7 +41,7 @@ xsteer18 vdd vss s18 load itest en18 tst18 ready steering units=1
 xload load vss load_resistor
 
 * output buffer
-* it is powered, biased and released by the hold, which also ramps in the first code
+* the hold powers it and lets the first code in slowly once ready
 xhold vdd vss vbp vdd_buf fb_div load vout asleep ready output_hold
 xbuffer vdd_buf vss load fb_buf vout ib_buf buffer_amp
 xfeedback vout fb_div vss buffer_feedback

@@ -4,8 +4,7 @@
 * The buffer stays unpowered while asleep, and its output is clamped to vss until ready.
 * Powered from the start, its output pfet would couple 5 mV/V of a 1 us supply ramp into
 * vout, more than any clamp can hold below the clamp's own threshold. After ready the load
-* node is let up slowly, because the buffer overshoots a plain step from code 0 by 2 to
-* 80 %.
+* node is let up slowly, because the buffer overshoots a plain step up from code 0.
 
 * control lines
 xrdp held ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -13,7 +12,7 @@ xrdn held ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * 0.1 pF, so the clamp's gate rides up with the supply before the inverter can drive it
 xrdc vdd held sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* buffer supply switch, 3 mV at 100 uA and slow
+* buffer supply switch, a 3 mV drop at tt
 xsw vdd_buf asleep vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 * drains the switch's leakage, several uA at fast
 xsd vdd_buf asleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -21,8 +20,9 @@ xsd vdd_buf asleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * output clamp, 50 ohm against 20 pF
 xclamp vout held vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* Until ready 2 to 4 uA flows into the divider tap through 220 kohm and a diode, so the
-* powered buffer drives its output low along with the clamp and never winds up against it.
+* feedback bias until ready
+* About 3 uA flows into the divider tap through 220 kohm and a diode, so the powered
+* buffer drives its output low along with the clamp and never winds up against it.
 * four w 0.69 pieces
 xir1 held ir1 vss sky130_fd_pr__res_high_po w=0.69 l=115.53
 xir2 ir1 ir2 vss sky130_fd_pr__res_high_po w=0.69 l=115.53

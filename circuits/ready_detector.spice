@@ -8,22 +8,23 @@
 
 * bias, mirrored from the amplifier's diode on ib_amp
 * Each ratio is built from one unit, because a narrow pfet carries far more than its share
-* of the 8/4 diode (0.29 uA at tt for 1/4, not 0.125 uA).
+* of the 8/4 diode (0.29 uA for the 1/4, not 0.125 uA, in an operating point at tt).
 * window tail three units, comparator references one each
 xbt wtail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
 xbra lowa ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbrb lowb ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * window on the tap
-* The window must hold the amplifier's own offset (6.6 mV sigma at the ladder top), so
-* its edges sit where one side of the pair carries a third of the tail, about 80 mV out.
+* The window must hold the amplifier's own offset (6.6 mV sigma at the ladder top, bias_loop
+* at tt over 10 samples), so its edges sit where one side of the pair carries a third of
+* the tail, 78 to 86 mV out at tt, slow and fast.
 * two w 0.69 pieces a side, 100 kohm each
 xwra1 wtail wma vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xwra2 wma wsa vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xwrb1 wtail wmb vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xwrb2 wmb wsb vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xwa wda fb wsa wtail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xwb wdb vref wsb wtail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xwa wda fb wsa wtail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xwb wdb vref wsb wtail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xwda wda wda vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwdb wdb wdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lowa falls while the tap is not too high, lowb while it is not too low
@@ -32,7 +33,8 @@ xwmb lowb wdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 
 * headroom on vbp
 * A cell at vss against three alike at vbp: pinned falls once the one at vss carries more
-* than the three together. At power-up the amplifier holds vbp at vss, so it cannot.
+* than the three together, with vbp above 0.28 V at slow. At power-up the amplifier holds
+* vbp at vss, so it cannot.
 xhf hd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhd hd hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhm pinned hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,15 +50,11 @@ xgn3 settled pinned vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * timer, held at vdd until settled
 * The capacitor to vdd carries the timer up with the supply ramp, and it runs down on one
-* unit while settled. Out of that state only a keeper of a few nA pulls it back up, so a
-* lapse after ready never drops the output, and a DC solver that meets the loop unsettled
-* on its way (gmin stepping does, down to about 3e-8 S) keeps ready and the steering where
-* they end up instead of flipping them.
+* unit while settled. Nothing pulls it back up, so a lapse after ready never drops the
+* output. A keeper that did so made ngspice's DC solution fall back to a transient
+* operating point in some mismatch samples.
 * 0.8 pF, about 6 us to ready at tt
 xct vdd timer sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xtk1 tk1 ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtk2 tk2 ib_amp tk1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtus timer settled tk2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtdp tbias ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtdd tbias tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtdm tsink tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -159,7 +159,8 @@ def startup(folder):
         settled = measure.settled_at(time, ladder, STARTUP_BAND * final, LADDER_DWELL_S)
         figures[f"{name}_settled_us"] = settled * 1e6
         figures[f"{name}_early_mv"] = measure.largest_before(time, vout, settled) * 1e3
-        figures[f"{name}_peak_pct"] = measure.overshoot_pct(vout)
+        # to 0.0001 %, so that a flat top reads 0 and not a few times 1e-9
+        figures[f"{name}_peak_pct"] = round(measure.overshoot_pct(vout), 4)
         if ready[-1] <= 0 or not np.any(ready < ready[-1] / 2):
             raise measure.MeasureError(f"ready never rose after the {name} ramp")
         figures[f"{name}_ready_us"] = time[np.nonzero(ready < ready[-1] / 2)[0][-1] + 1] * 1e6
