@@ -154,6 +154,35 @@ Buffer phase margin lost to the divider's poly
    the upper string keeps the divider at 2:1 above the buffer's crossover and
    restores the margin.
 
+Start-up
+--------
+
+Start-up hold left the operating point unsolvable
+   The first ready detector (a window on the Kelvin tap, a check that vbp has
+   lifted, a timer, and a clamp on the output) met the two start-up rows at
+   tt, slow and fast, but in a clean-clone sign-off the DC operating point of
+   ``linearity`` failed (gmin and source stepping both gave up) on slow
+   samples 3 and 6. ngspice then starts the transient from its own guess, the
+   detector times out from scratch, and on sample 3 the codes read in the first
+   microseconds came out wrong (INL 199 LSB). The cause was a keeper of a few
+   nA that pulled the timer back up whenever the window opened: with it the
+   timer had two DC solutions, and gmin stepping, which meets the loop
+   unsettled on its way, could not find its way from one to the other. The
+   keeper is gone, so that at DC the settled loop's sink holds the timer at
+   vss and ``ready`` high, with one solution. A lapse after ``ready`` then
+   never drops the output, which is what the output wants. With it,
+   ``linearity`` at slow over its ten mismatch samples converged on every
+   one (sample 10 after true gmin stepping) with ``ready`` at the rail in each
+   operating point, and read INL 0.14 to 0.32 LSB (``signoff sim linearity
+   --corner slow --samples 10``).
+
+Buffer overshoot on the first code after the hold
+   Released from its clamp in one step, the buffer took the load node's jump
+   from 0 V to the code and overshot by 2 to 80 %. A shunt on the load node
+   whose gate runs down at 0.2 V/µs on one unit current now lets the code in
+   over about 1.5 µs, and ``startup_overshoot`` reads under 1 % at every
+   corner.
+
 Steering cell
 -------------
 

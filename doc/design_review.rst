@@ -161,7 +161,10 @@ mismatch samples.
        about 3 µs later, raises ``ready``. Every steering cell gates its load
        and test enables with ``ready``, so the sources sit at the dump whatever
        the code, the test lines and ``rst_n`` do, and ``output_hold`` clamps
-       ``vout`` and keeps the buffer from winding up until then.
+       ``vout`` and keeps the buffer from winding up until then. After
+       ``ready`` a shunt on the load node lets the code in over about 1.5 µs.
+       The timer has a single DC solution (no keeper), so every operating
+       point starts with ``ready`` high.
      - ``startup_quiet`` (``vout`` within 1 LSB of 0 V until the ladder has
        settled) and ``startup_overshoot`` (at most 2 % above its final value),
        both ramps, every corner, with code 128 applied from t = 0; ``startup``.
