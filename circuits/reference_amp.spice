@@ -7,7 +7,7 @@ xpb ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.
 xpt tail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * lvt pair, well tied to the tail
-* The 195 kohm source resistors cut the pair's gm to about a third, so Cc stays at 7 pF
+* The 195 kohm source resistors cut the pair's gm to about a third, so Cc stays at 8 pF
 * while the 1 uA tail still slews vbp down in a few us at start-up.
 * four w 0.69 pieces a side
 xrs1a tail s1a vss sky130_fd_pr__res_high_po w=0.69 l=102.54
@@ -30,10 +30,11 @@ xm4 out1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xm5 vbp out1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm6 vbp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
-* Miller capacitor, 7.2 pF, and nulling resistor, 23 kohm
+* Miller capacitor, 8.0 pF, and nulling resistor, 23 kohm
 * The resistor puts the zero low enough to win back the phase that the ladder's 0.5 pF
-* of poly costs near crossover.
-xcc cc vbp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* of poly costs near crossover. 8.0 pF and not 7.2 pF: with the drawn array's gate line
+* and the ready detector on vbp and the tap, 7.2 pF left 58.4 deg at fs, 1.62 V, -40 C.
+xcc cc vbp sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
 xrz out1 cc vss sky130_fd_pr__res_high_po w=0.69 l=47.72
 
 .ends reference_amp
