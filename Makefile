@@ -60,18 +60,19 @@ check: test logic layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# Crossed corners, outside CI: each block's shortest bench at every crossing, then
-# the whole DAC at the two crossings that left the least margin. Each bench runs
+# Crossed corners, outside CI: each block's shortest bench at every crossing (startup
+# for the ready detector and the output hold), then the whole DAC at the two crossings
+# that left the least margin. Each bench runs
 # its corners in turn, so that it keeps one run folder, and the benches in parallel.
 CROSSED := crossed/krisetdac.toml
 CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_low_res ff_high_res
-CROSSED_BLOCKS := bias_loop buffer_loop testmode trim_steps
-CROSSED_WHOLE := linearity gain settling startup
+CROSSED_BLOCKS := bias_loop buffer_loop testmode trim_steps startup
+CROSSED_WHOLE := linearity gain settling
 CROSSED_WORST := ss_hot ff_cold
 
 crossed: test logic layout
 	rm -rf build/crossed && mkdir -p build/crossed
-	$(MAKE) -k -j5 $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BLOCKS) gate_load)); \
+	$(MAKE) -k -j6 $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BLOCKS) gate_load)); \
 	$(MAKE) -k -j4 $(addprefix build/crossed/whole_,$(addsuffix .log,$(CROSSED_WHOLE))); \
 	grep -h -E "^[a-z_]+ [a-z_]+: |^row |rror" build/crossed/*.log
 

@@ -1,10 +1,10 @@
 * power-up ready detector on the reference loop
 .subckt ready_detector vdd vss vref fb vbp ib_amp asleep ready
 
-* We call the loop settled once two things hold together: the Kelvin tap is within a wide
-* window around vref, and vbp has lifted clear of vss, so the amplifier is regulating and
-* not pinned at its rail. A timer then runs down from vdd: asleep falls at about 3 us,
-* which powers the output buffer, and ready rises at about 6 us.
+* We call the loop settled once three things hold together: the Kelvin tap is within a wide
+* window around vref, vbp has lifted clear of vss, so the amplifier is regulating and not
+* pinned at its rail, and the supply has passed 1.53 V. A timer then runs down from vdd:
+* asleep falls at about 3 us, which powers the output buffer, and ready rises at about 6 us.
 
 * bias, mirrored from the amplifier's diode on ib_amp
 * Each ratio is built from one unit, because a narrow pfet carries far more than its share
@@ -40,12 +40,54 @@ xhd hd hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xhm pinned hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhv pinned vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
 
-* all three at once
+* supply level
+* At fs, 1.62 V, -40 C the loop has too little headroom to regulate below about 1.45 V of
+* a slow ramp: the tap wanders through the window while vbp is already clear of vss, and
+* the ladder settles only near 1.45 V. So the supply must also have passed 1.53 V, 90 mV
+* under the lowest supply: vref against 9/23 of vdd, from 23 alike w 0.69 pieces of
+* 100 kohm (0.7 uA at 1.62 V). The pair's and mirrors' offsets, about 2 mV sigma, move the
+* trip by 5 mV sigma.
+xsr1 vdd sd1 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr2 sd1 sd2 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr3 sd2 sd3 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr4 sd3 sd4 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr5 sd4 sd5 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr6 sd5 sd6 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr7 sd6 sd7 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr8 sd7 sd8 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr9 sd8 sd9 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr10 sd9 sd10 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr11 sd10 sd11 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr12 sd11 sd12 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr13 sd12 sd13 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr14 sd13 vsup vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr15 vsup sd15 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr16 sd15 sd16 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr17 sd16 sd17 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr18 sd17 sd18 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr19 sd18 sd19 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr20 sd19 sd20 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr21 sd20 sd21 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr22 sd21 sd22 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr23 sd22 vss vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+* pair on two units, its vref side mirrored against one: lowc falls once the vref side
+* carries more than half the tail, that is once 9/23 of vdd is above vref
+xbs stail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xbrc lowc ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa sdn vsup stail stail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsb sdr vref stail stail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsdn sdn sdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdr sdr sdr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsmr lowc sdr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* all four at once
 xgp1 g1 lowa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 xgp2 g2 lowb g1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
-xgp3 settled pinned g2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xgp4 g3 lowc g2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xgp3 settled pinned g3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 xgn1 settled lowa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgn2 settled lowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn4 settled lowc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgn3 settled pinned vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * timer, held at vdd until settled

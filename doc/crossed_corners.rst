@@ -123,11 +123,62 @@ Block benches
      - 0.089 %
      - 17.0 pF
 
-Every row holds at every crossing. The reference loop keeps the least margin
+Every row holds at every crossing. The reference loop kept the least margin
 at the two cold crossings with fast NMOS (59.2° at fs_cold, 59.9° at ff_cold),
 against the 55° limit and the 60° the design aims for. On the schematic array
-the ff_cold margin was 64°, so the drawn array's wiring takes about 4°. That
-shortfall against 60° is listed in ``signoff/pending``.
+the ff_cold margin was 64°, so the drawn array's wiring took about 4°. The
+ready detector, added afterwards on ``vbp`` and the Kelvin tap, took another
+0.5 to 0.8° (59.4° at ff_cold, 58.4° at fs_cold, ``signoff sim bias_loop`` at
+commit e0860ef, before the change below).
+
+Reference loop after re-compensation
+------------------------------------
+
+The Miller capacitor went from 7.2 to 8.0 pF. ``signoff sim bias_loop`` at
+commit c3cb30f, with the extracted array and the ready detector, at every
+crossing and the three locked corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference loop PM
+     - Crossover
+   * - ss_hot
+     - 72.6°
+     - 0.23 MHz
+   * - ff_cold
+     - 63.3°
+     - 0.45 MHz
+   * - sf_cold
+     - 68.6°
+     - 0.36 MHz
+   * - sf_hot
+     - 72.5°
+     - 0.27 MHz
+   * - fs_cold
+     - 62.5°
+     - 0.37 MHz
+   * - fs_hot
+     - 69.8°
+     - 0.27 MHz
+   * - ss_low_res
+     - 64.8°
+     - 0.47 MHz
+   * - ff_high_res
+     - 71.7°
+     - 0.22 MHz
+   * - tt
+     - 69.7°
+     - 0.32 MHz
+   * - slow
+     - 70.2°
+     - 0.31 MHz
+   * - fast
+     - 67.2°
+     - 0.33 MHz
+
+Every crossing now keeps 60° or more.
 
 Test mode
 ---------

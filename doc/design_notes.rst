@@ -82,6 +82,14 @@ Reference loop margin after the larger ladder
    after 4.5 µs). 23 kΩ gives 64° at that crossing and 69 to 70° at the three
    corners on the schematic array, and the step settles to 2e-5 in 5 µs.
 
+Reference loop under 60° at the cold crossings with the drawn array
+   The extracted array's gate line and then the ready detector on ``vbp`` and
+   the Kelvin tap took the margin at fs, 1.62 V, -40 °C from 64° to 59.2° and
+   then 58.4°, and at ff, 1.62 V, -40 °C to 59.4° (``bias_loop``). The Miller
+   capacitor went from 7.2 to 8.0 pF, which moves the crossover down by a
+   tenth and gives 62.5° and 63.3° there and 67 to 70° at the three corners
+   (``bias_loop``, extracted array, the crossed-corner record).
+
 Output buffer
 -------------
 

@@ -147,8 +147,12 @@ mismatch samples.
        readings and its sweep in one ngspice process through the shared
        library, so both see the same die, and checks the supply and
        temperature that each analysis ran at. The reference loop's nulling
-       resistor went to 23 kΩ for the ladder's added 0.54 pF.
-     - ``gain_mismatch`` at tt, slow and fast over five samples.
+       resistor went to 23 kΩ for the ladder's added 0.54 pF, and the Miller
+       capacitor to 8.0 pF once the drawn array and the ready detector were
+       on the loop, which keeps 62.5° or more at every crossed corner.
+     - ``gain_mismatch`` at tt, slow and fast over five samples; ``bias_pm``
+       at every corner and ``bias_loop`` at the crossed corners
+       (``make crossed``, outside CI).
    * - R15
      - ``vbp`` starts at 0 V, so every unit runs at full drive until the
        reference amplifier pulls it up, and with code 128 applied through the
