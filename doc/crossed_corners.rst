@@ -190,10 +190,94 @@ output about 0.5 pF of track and bus, which the one-unit source charges through
 its switch's 5 µS, so the reading had not settled. With the hold at 1.2 µs
 every crossing reads under 0.2 %, as the table shows.
 
+Start-up with the ready detector
+--------------------------------
+
+``startup`` (code 128 from t = 0, a 1 µs and a 1 ms ramp) at every crossing,
+on the netlists of commit a6533ad: the ready detector with its supply
+threshold, the Miller capacitor at 8.0 pF, the extracted array. The
+``startup_quiet`` row holds the output within 2.34 mV of 0 V until the ladder
+has held within 1 % of its final value for 2 µs (settled), and
+``startup_overshoot`` holds its peak within 2 % of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 1 µs: settled, ready
+     - 1 µs: early output
+     - 1 ms: settled, ready
+     - 1 ms: early output
+     - Peak over final
+   * - ss_hot
+     - 5.02 µs, 9.70 µs
+     - 0.61 mV
+     - 704.7 µs, 950.7 µs
+     - 0.19 mV
+     - 0.98 %
+   * - ff_cold
+     - 5.17 µs, 9.97 µs
+     - 0.63 mV
+     - 803.1 µs, 951.8 µs
+     - 0.04 mV
+     - 0.73 %
+   * - sf_cold
+     - 6.94 µs, 14.37 µs
+     - 0.70 mV
+     - 837.2 µs, 956.9 µs
+     - 0.04 mV
+     - 0.90 %
+   * - sf_hot
+     - 5.58 µs, 10.88 µs
+     - 0.58 mV
+     - 600.1 µs, 779.4 µs
+     - 0.15 mV
+     - 0.98 %
+   * - fs_cold
+     - 5.96 µs, 11.37 µs
+     - 0.65 mV
+     - 894.7 µs, 951.6 µs
+     - 0.05 mV
+     - 0.83 %
+   * - fs_hot
+     - 5.51 µs, 9.33 µs
+     - 1.38 mV
+     - 556.7 µs, 775.3 µs
+     - 0.15 mV
+     - 0.98 %
+   * - ss_low_res
+     - 5.36 µs, 10.28 µs
+     - 0.72 mV
+     - 877.6 µs, 953.1 µs
+     - 0.05 mV
+     - 0.79 %
+   * - ff_high_res
+     - 7.39 µs, 13.49 µs
+     - 1.45 mV
+     - 1000.6 µs, 778.7 µs
+     - 303.90 mV
+     - 1.29 %
+
+ff_high_res misses ``startup_quiet`` on the 1 ms ramp (303.9 mV against
+2.34 mV): the ladder runs 1.27 % above its final value for as long as the
+supply ramps, so it counts as settled only at 1000.6 µs, after the ramp, while
+the output has been at its code, 1.3 % high, since ``ready`` rose at 778.7 µs.
+The design notes give the cause (the Miller capacitor's current at that
+crossing's low crossover) and the attempt that was taken out again; the case
+is listed in ``signoff/pending``.
+
+Before the supply threshold, the netlists of commit c3cb30f missed the same
+row at fs_cold too: ``ready`` rose at 884.0 µs, while the loop was still
+regaining headroom at 1.43 V, and the ladder settled at 894.4 µs (311.9 mV
+early, peak 3.88 %). Every other crossing read as in the table, within
+0.01 mV and 0.15 %, and ``ready`` came 9 to 186 µs earlier on the 1 ms ramp.
+
 Whole DAC
 ---------
 
-The whole DAC ran at ss_hot, which had read the worst test-mode error, and at
+These runs are from commit 4079374, before the ready detector and the 8.0 pF
+Miller capacitor; start-up with the detector is in the section above. The
+whole DAC ran at ss_hot, which had read the worst test-mode error, and at
 ff_cold, the fast corner's crossing with the least reference-loop margin. fs_cold
 has 0.7° less margin than ff_cold and was not run as a whole DAC.
 

@@ -184,6 +184,33 @@ Start-up hold left the operating point unsolvable
    operating point, and read INL 0.14 to 0.32 LSB (``signoff sim linearity
    --corner slow --samples 10``).
 
+Ready in the middle of a slow ramp at the crossed corners
+   ``startup`` at the eight crossings (``make crossed``) missed
+   ``startup_quiet`` on the 1 ms ramp at two of them. At fs, 1.62 V, -40 °C the
+   reference loop has too little headroom to regulate below about 1.45 V: the
+   ladder swung between 0.47 and 0.85 V from 760 to 880 µs while ``vbp`` was
+   already clear of vss, the tap passed through the window often enough for
+   the timer to run out, and ``ready`` rose at 884 µs, 10 µs before the ladder
+   settled (312 mV early). The detector now also waits for the supply to pass
+   1.53 V (vref against 9/23 of vdd), 90 mV under the lowest supply and 80 mV
+   over the highest level at which the ladder had settled at any crossing.
+   ``ready`` then rises at 952 µs there and the row reads 0.05 mV. At ff,
+   1.98 V, 105 °C with high resistors the loop regulates from 1.1 V, but the
+   ladder runs 1.27 % above its final value for as long as the supply ramps:
+   ``vbp`` follows vdd at 2 V/ms, the Miller capacitor draws 16 nA from the
+   first stage for it, and the pair can give that only with the tap 7.6 mV high.
+   The ladder is inside its 1 % band only once the ramp has ended, so the
+   output, up at the code from 779 µs, reads 304 mV "early" although it sits
+   1.3 % above its final value, inside ``startup_overshoot``. The error is
+   the ramp rate over the loop's crossover, and that crossing has the lowest
+   crossover (0.22 MHz). A feed-forward of 1 pF from vdd into a diode mirrored
+   eight times into the first stage's output cancelled it on the slow ramp
+   (peak 0.5 %, ladder settled at 543 µs), but after a 1 µs ramp the unbiased
+   diode let its charge go as a tail of about 8 pF · nVt / t, which held the
+   ladder creeping for 20 µs: the fast-ramp start-up went from 6 to 22 µs and
+   ``ready`` rose 2 µs before the ladder settled (5 mV early). It was taken
+   out, and the ff, high-resistor crossing is listed in ``signoff/pending``.
+
 Buffer overshoot on the first code after the hold
    Released from its clamp in one step, the buffer took the load node's jump
    from 0 V to the code and overshot by 2 to 80 %. A shunt on the load node
@@ -380,5 +407,11 @@ in the 30 mismatch runs of ``linearity`` and the three ``whole`` transients.
 
 The test-mode hold went from 0.3 µs to 1.2 µs after these were measured (see
 the source array's notes), and ``whole`` holds its first code 10 µs, both of
-which lengthen quiet stretches only. The start-up bench was not timed here.
-The whole sign-off's time is given in the README.
+which lengthen quiet stretches only. The start-up bench, with the ready
+detector and the extracted array, took 189 to 255 s a corner on one thread
+(``signoff sim startup`` under ``time`` at tt, slow, fast, ss_hot and ff_cold,
+commit eaa0a12, with up to seven runs side by side), 1 µs and 1 ms ramps
+together; its time steps were capped at
+10 ns and 250 ns after steps of 5 ns and 100 ns took twice as long and moved no
+figure by a tenth of its margin. Three runs are in CI. The whole sign-off's
+time is given in the README.

@@ -160,8 +160,9 @@ mismatch samples.
        start-up row judged only the ladder.
      - high
      - A ready detector (``ready_detector``) watches the Kelvin tap against
-       ``vref`` in a window wide enough for the amplifier's offset, and
-       ``vbp`` lifting clear of vss; a timer then powers the output buffer and,
+       ``vref`` in a window wide enough for the amplifier's offset, ``vbp``
+       lifting clear of vss, and the supply above 1.53 V; a timer then powers
+       the output buffer and,
        about 3 µs later, raises ``ready``. Every steering cell gates its load
        and test enables with ``ready``, so the sources sit at the dump whatever
        the code, the test lines and ``rst_n`` do, and ``output_hold`` clamps

@@ -94,7 +94,7 @@ make crossed   # each block's bench at the crossed corners, outside CI (doc/cros
 | itest | analog | test pin, forced to 0.3 V by the tester |
 | trim0 to trim4 | input | trim code, 16 (10000b) nominal |
 | clk | input | 20 MHz code clock |
-| rst_n | input | asynchronous reset, every source to the dump; it may be released at any time during power-up, because the sources stay at the dump until the internal ready detector has seen the reference loop settle (about 6 µs after it does), whatever `rst_n` and the code inputs do |
+| rst_n | input | asynchronous reset, every source to the dump; it may be released at any time during power-up, because the sources stay at the dump until the internal ready detector has seen the reference loop settle with the supply above 1.53 V (about 6 µs after both), whatever `rst_n` and the code inputs do |
 | code[7:0] | input | DAC code |
 | test_en, test_step | input | test mode (the sequencer is not built yet) |
 
