@@ -134,51 +134,77 @@ commit e0860ef, before the change below).
 Reference loop after re-compensation
 ------------------------------------
 
-The Miller capacitor went from 7.2 to 8.0 pF. ``signoff sim bias_loop`` at
-commit c3cb30f, with the extracted array and the ready detector, at every
-crossing and the three locked corners:
+The Miller capacitor went from 7.2 to 8.0 pF at commit c3cb30f. It then went
+to 5.4 pF, with the output stage at three times its current, at commit
+daf772b, so that the ladder follows a slow supply ramp within 1 % (see the
+start-up section). ``signoff sim bias_loop`` with the extracted array and the
+ready detector, at every crossing and the three locked corners, at each:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Reference loop PM
+     - PM, 8.0 pF (c3cb30f)
+     - Crossover
+     - PM, 5.4 pF, 24 µA (daf772b)
      - Crossover
    * - ss_hot
      - 72.6°
      - 0.23 MHz
+     - 73.9°
+     - 0.34 MHz
    * - ff_cold
      - 63.3°
      - 0.45 MHz
+     - 65.8°
+     - 0.69 MHz
    * - sf_cold
      - 68.6°
      - 0.36 MHz
+     - 72.5°
+     - 0.57 MHz
    * - sf_hot
      - 72.5°
      - 0.27 MHz
+     - 74.9°
+     - 0.41 MHz
    * - fs_cold
      - 62.5°
      - 0.37 MHz
+     - 63.3°
+     - 0.56 MHz
    * - fs_hot
      - 69.8°
      - 0.27 MHz
+     - 70.6°
+     - 0.40 MHz
    * - ss_low_res
      - 64.8°
      - 0.47 MHz
+     - 66.5°
+     - 0.73 MHz
    * - ff_high_res
      - 71.7°
      - 0.22 MHz
+     - 73.5°
+     - 0.33 MHz
    * - tt
      - 69.7°
      - 0.32 MHz
+     - 72.0°
+     - 0.49 MHz
    * - slow
      - 70.2°
      - 0.31 MHz
+     - 73.1°
+     - 0.48 MHz
    * - fast
      - 67.2°
      - 0.33 MHz
+     - 68.4°
+     - 0.50 MHz
 
-Every crossing now keeps 60° or more.
+Every crossing keeps 60° or more with either, 63.3° or more with the design.
 
 Test mode
 ---------
@@ -194,11 +220,12 @@ Start-up with the ready detector
 --------------------------------
 
 ``startup`` (code 128 from t = 0, a 1 µs and a 1 ms ramp) at every crossing,
-on the netlists of commit a6533ad: the ready detector with its supply
-threshold, the Miller capacitor at 8.0 pF, the extracted array. The
-``startup_quiet`` row holds the output within 2.34 mV of 0 V until the ladder
-has held within 1 % of its final value for 2 µs (settled), and
-``startup_overshoot`` holds its peak within 2 % of its final value.
+on the netlists of commit daf772b: the ready detector with its supply
+threshold, the reference amplifier with its 24 µA output stage and 5.4 pF, the
+extracted array. The ``startup_quiet`` row holds the output within 2.34 mV of
+0 V until the ladder has held within 1 % of its final value for 2 µs
+(settled), and ``startup_overshoot`` holds its peak within 2 % of its final
+value.
 
 .. list-table::
    :header-rows: 1
@@ -210,73 +237,74 @@ has held within 1 % of its final value for 2 µs (settled), and
      - 1 ms: early output
      - Peak over final
    * - ss_hot
-     - 5.02 µs, 9.70 µs
+     - 6.02 µs, 11.08 µs
      - 0.61 mV
-     - 704.7 µs, 950.7 µs
+     - 688.7 µs, 950.7 µs
      - 0.19 mV
-     - 0.98 %
+     - 0.66 %
    * - ff_cold
-     - 5.17 µs, 9.97 µs
+     - 6.57 µs, 11.39 µs
      - 0.63 mV
-     - 803.1 µs, 951.8 µs
+     - 801.7 µs, 951.8 µs
      - 0.04 mV
-     - 0.73 %
+     - 0.59 %
    * - sf_cold
-     - 6.94 µs, 14.37 µs
+     - 8.54 µs, 15.98 µs
      - 0.70 mV
-     - 837.2 µs, 956.9 µs
+     - 833.1 µs, 956.9 µs
      - 0.04 mV
-     - 0.90 %
+     - 0.63 %
    * - sf_hot
-     - 5.58 µs, 10.88 µs
+     - 5.13 µs, 10.82 µs
      - 0.58 mV
-     - 600.1 µs, 779.4 µs
+     - 586.6 µs, 779.4 µs
      - 0.15 mV
-     - 0.98 %
+     - 0.66 %
    * - fs_cold
-     - 5.96 µs, 11.37 µs
+     - 7.29 µs, 12.77 µs
      - 0.65 mV
-     - 894.7 µs, 951.6 µs
+     - 892.7 µs, 951.6 µs
      - 0.05 mV
-     - 0.83 %
+     - 0.61 %
    * - fs_hot
-     - 5.51 µs, 9.33 µs
+     - 4.96 µs, 9.14 µs
      - 1.38 mV
-     - 556.7 µs, 775.3 µs
+     - 514.6 µs, 775.3 µs
      - 0.15 mV
-     - 0.98 %
+     - 0.66 %
    * - ss_low_res
-     - 5.36 µs, 10.28 µs
+     - 6.52 µs, 11.46 µs
      - 0.72 mV
-     - 877.6 µs, 953.1 µs
+     - 873.7 µs, 953.0 µs
      - 0.05 mV
-     - 0.79 %
+     - 0.57 %
    * - ff_high_res
-     - 7.39 µs, 13.49 µs
+     - 6.32 µs, 12.99 µs
      - 1.45 mV
-     - 1000.6 µs, 778.7 µs
-     - 303.90 mV
-     - 1.29 %
+     - 558.3 µs, 778.5 µs
+     - 0.11 mV
+     - 0.87 %
 
-ff_high_res misses ``startup_quiet`` on the 1 ms ramp (303.9 mV against
-2.34 mV): the ladder runs 1.27 % above its final value for as long as the
-supply ramps, so it counts as settled only at 1000.6 µs, after the ramp, while
-the output has been at its code, 1.3 % high, since ``ready`` rose at 778.7 µs.
-The design notes give the cause (the Miller capacitor's current at that
-crossing's low crossover) and the attempt that was taken out again; the case
-is listed in ``signoff/pending``.
+Every crossing meets both rows. Two earlier forms missed ``startup_quiet`` on
+the 1 ms ramp, and the design notes give the causes:
 
-Before the supply threshold, the netlists of commit c3cb30f missed the same
-row at fs_cold too: ``ready`` rose at 884.0 µs, while the loop was still
-regaining headroom at 1.43 V, and the ladder settled at 894.4 µs (311.9 mV
-early, peak 3.88 %). Every other crossing read as in the table, within
-0.01 mV and 0.15 %, and ``ready`` came 9 to 186 µs earlier on the 1 ms ramp.
+- On the netlists of commit c3cb30f (no supply threshold, 8.0 pF), at
+  fs_cold ``ready`` rose at 884.0 µs, while the loop was still regaining
+  headroom at 1.43 V, and the ladder settled at 894.4 µs: 311.9 mV early, peak
+  3.88 %. At ff_high_res the ladder ran 1.27 % high for the whole ramp and
+  settled only at 1000.6 µs, after ``ready`` at 612.4 µs: 304.0 mV early,
+  peak 1.31 %.
+- On the netlists of commit a6533ad (supply threshold, 8.0 pF) fs_cold read
+  0.05 mV, and ff_high_res still missed: ladder settled at 1000.6 µs,
+  ``ready`` at 778.7 µs, 303.9 mV early, peak 1.29 %. Every other crossing
+  met both rows there.
 
 Whole DAC
 ---------
 
-These runs are from commit 4079374, before the ready detector and the 8.0 pF
-Miller capacitor; start-up with the detector is in the section above. The
+These runs are from commit 4079374, before the ready detector and the
+re-compensated reference loop; start-up with the detector is in the section
+above. The
 whole DAC ran at ss_hot, which had read the worst test-mode error, and at
 ff_cold, the fast corner's crossing with the least reference-loop margin. fs_cold
 has 0.7° less margin than ff_cold and was not run as a whole DAC.

@@ -88,7 +88,9 @@ Reference loop under 60° at the cold crossings with the drawn array
    then 58.4°, and at ff, 1.62 V, -40 °C to 59.4° (``bias_loop``). The Miller
    capacitor went from 7.2 to 8.0 pF, which moves the crossover down by a
    tenth and gives 62.5° and 63.3° there and 67 to 70° at the three corners
-   (``bias_loop``, extracted array, the crossed-corner record).
+   (``bias_loop``, extracted array, the crossed-corner record). It then went
+   to 5.4 pF with an output stage of three times the current, for the
+   supply-ramp error in the next section.
 
 Output buffer
 -------------
@@ -194,22 +196,36 @@ Ready in the middle of a slow ramp at the crossed corners
    settled (312 mV early). The detector now also waits for the supply to pass
    1.53 V (vref against 9/23 of vdd), 90 mV under the lowest supply and 80 mV
    over the highest level at which the ladder had settled at any crossing.
-   ``ready`` then rises at 952 µs there and the row reads 0.05 mV. At ff,
-   1.98 V, 105 °C with high resistors the loop regulates from 1.1 V, but the
-   ladder runs 1.27 % above its final value for as long as the supply ramps:
-   ``vbp`` follows vdd at 2 V/ms, the Miller capacitor draws 16 nA from the
-   first stage for it, and the pair can give that only with the tap 7.6 mV high.
-   The ladder is inside its 1 % band only once the ramp has ended, so the
-   output, up at the code from 779 µs, reads 304 mV "early" although it sits
-   1.3 % above its final value, inside ``startup_overshoot``. The error is
-   the ramp rate over the loop's crossover, and that crossing has the lowest
-   crossover (0.22 MHz). A feed-forward of 1 pF from vdd into a diode mirrored
-   eight times into the first stage's output cancelled it on the slow ramp
-   (peak 0.5 %, ladder settled at 543 µs), but after a 1 µs ramp the unbiased
-   diode let its charge go as a tail of about 8 pF · nVt / t, which held the
-   ladder creeping for 20 µs: the fast-ramp start-up went from 6 to 22 µs and
-   ``ready`` rose 2 µs before the ladder settled (5 mV early). It was taken
-   out, and the ff, high-resistor crossing is listed in ``signoff/pending``.
+   ``ready`` then rises at 952 µs there and the row reads 0.05 mV.
+
+Ladder off by the supply's ramp at ff, 1.98 V, 105 °C, high resistors
+   At that crossing the loop regulates from 1.1 V, but the ladder ran 1.27 %
+   above its final value for as long as the supply ramped: ``vbp`` follows
+   vdd at 2 V/ms, the Miller capacitor draws 16 nA from the first stage for
+   it, and the pair gives that only with the tap 7.6 mV high. The ladder was
+   inside its 1 % band only once the ramp had ended, so the output, up at the
+   code from 779 µs, read 304 mV "early" on ``startup_quiet`` although it sat
+   1.3 % above its final value, inside ``startup_overshoot``. The error is the
+   ramp rate over the loop's crossover, and that crossing had the lowest
+   crossover (0.22 MHz). Three attempts, each ``startup`` at that crossing:
+
+   1. A feed-forward of 1 pF from vdd into a diode, mirrored eight times into
+      the first stage's output, cancelled the error on the slow ramp (peak
+      0.5 %, ladder settled at 543 µs). After a 1 µs ramp the unbiased diode
+      let its charge go as a tail of about 8 pF · nVt / t, which kept the
+      ladder creeping for 20 µs: the fast-ramp start-up went from 6 to 22 µs
+      and ``ready`` rose 2 µs before the ladder settled (5 mV early). Taken
+      out.
+   2. A higher crossover: the pole at ``vbp`` is the output stage's gm against
+      the array's 18.5 pF, so twice the output current (16 µA) lets the
+      Miller capacitor drop to 6.0 pF at the same margin (62.9° at fs_cold,
+      64.9° at ff_cold). The crossover there rose to 0.29 MHz and the ladder
+      settled at 562 µs, inside the ramp, with a peak of 0.97 %, just inside
+      the 1 % band.
+   3. Three times the output current (24 µA) and 5.4 pF: 0.33 MHz there,
+      peak 0.87 %, ladder settled at 558 µs, and 63.3° or more at every
+      crossing and corner (``bias_loop``). This is the design. It costs 16 µA
+      of supply current.
 
 Buffer overshoot on the first code after the hold
    Released from its clamp in one step, the buffer took the load node's jump

@@ -147,9 +147,10 @@ mismatch samples.
        readings and its sweep in one ngspice process through the shared
        library, so both see the same die, and checks the supply and
        temperature that each analysis ran at. The reference loop's nulling
-       resistor went to 23 kΩ for the ladder's added 0.54 pF, and the Miller
-       capacitor to 8.0 pF once the drawn array and the ready detector were
-       on the loop, which keeps 62.5° or more at every crossed corner.
+       resistor went to 23 kΩ for the ladder's added 0.54 pF. With the drawn
+       array and the ready detector on the loop, the output stage went to
+       24 µA and the Miller capacitor to 5.4 pF, which keeps 63.3° or more at
+       every crossed corner.
      - ``gain_mismatch`` at tt, slow and fast over five samples; ``bias_pm``
        at every corner and ``bias_loop`` at the crossed corners
        (``make crossed``, outside CI).
@@ -169,10 +170,14 @@ mismatch samples.
        ``vout`` and keeps the buffer from winding up until then. After
        ``ready`` a shunt on the load node lets the code in over about 1.5 µs.
        The timer has a single DC solution (no keeper), so every operating
-       point starts with ``ready`` high.
+       point starts with ``ready`` high. The reference loop's crossover was
+       raised so that the ladder follows a 2 V/ms supply ramp within 1 %.
      - ``startup_quiet`` (``vout`` within 1 LSB of 0 V until the ladder has
        settled) and ``startup_overshoot`` (at most 2 % above its final value),
-       both ramps, every corner, with code 128 applied from t = 0; ``startup``.
+       both ramps, every corner, with code 128 applied from t = 0; ``startup``,
+       and ``startup`` at the eight crossed corners (``make crossed``, outside
+       CI); the ten slow-corner mismatch samples of ``linearity`` for the
+       detector's operating point.
    * - R16
      - The whole-circuit sequence set binary bits 1 to 3 only together, so
        swapping code[1] and code[2] in the RTL left ``whole.error_lsb``
