@@ -79,6 +79,11 @@ def staircase(values, holds):
 def deck(header, netlist):
     steps = len(READ_HOLDS_US)
     index = staircase(list(range(steps)), READ_HOLDS_US)
+    # A PWL source and not a B source on the index: with a B source there, behind a 0 V
+    # source, and the ready detector in the circuit, the sweep's time step stayed near
+    # 5 ps from the first code step on (0.3 us of sweep in 90 s at tt, against 1.5 us in
+    # 21 s with the PWL source).
+    force = staircase([TEST_PIN] * (steps - 1) + [0.0], READ_HOLDS_US)
     codes = list(SWEEP_CODES)
     code = staircase(codes, [SWEEP_HOLD_US] * len(codes))
     tests = "\n".join(f"btest{k} test_drive{k} 0 v = abs(v(index) - {k}) < 0.5 ? v(reading) : 0\n"
@@ -101,8 +106,8 @@ vsweeping sweeping 0 {{vdd * phase}}
 {tests}
 btref tref_drive 0 v = v(index) > {SOURCES - 0.5} ? v(vdd) : 0
 rtref tref_drive tref 1k
-bforce force 0 v = v(index) > {SOURCES + 0.5} ? 0 : {TEST_PIN}
-vitest itest force 0
+* the test pin at 0.3 V, then 0 V for the last reference step
+{pwl("vitest", "itest", force, "read_unit")}
 
 * sweep (phase 1): every source steered by the code, the test pin held at 0.3 V
 {pwl("vcode", "code", code, "sweep_unit")}
