@@ -341,6 +341,18 @@ An analog clock filled the whole-circuit run with time points
    time points. Every settled level of the sequence agrees with the
    pulse-clocked run within 4.1 µV at tt, slow and fast.
 
+The gain sweep stalled after the ready detector went in
+   In the first clean-clone sign-off with the detector every ``gain`` run was
+   still in its sweep after 17 to 28 minutes, against 202 s before, and never
+   wrote it out. The time step stayed near 5 ps from the first code step on:
+   0.3 µs of sweep took 90 s at tt. Run by itself with one source of the deck
+   exchanged at a time, the sweep ran its first 1.5 µs in 20 to 21 s once the
+   test pin was forced by a plain voltage source instead of a B source on the
+   step index behind a 0 V source; exchanging the reference-step drive alone
+   changed nothing. Why the detector brought this on was not found. The bench
+   now forces the pin with a PWL source on the same time scale as the index,
+   and a gain run takes about 4 minutes at tt (three side by side).
+
 A code change costs about 100 Newton iterations
    In the stepped transients a quiet time point takes two iterations and a code
    change about 100, spread over some 20 accepted and 4 rejected points while
@@ -429,5 +441,8 @@ detector and the extracted array, took 189 to 255 s a corner on one thread
 commit eaa0a12, with up to seven runs side by side), 1 µs and 1 ms ramps
 together; its time steps were capped at
 10 ns and 250 ns after steps of 5 ns and 100 ns took twice as long and moved no
-figure by a tenth of its margin. Three runs are in CI. The whole sign-off's
-time is given in the README.
+figure by a tenth of its margin. Three runs are in CI. With the detector, the
+re-compensated reference loop and the test pin forced by a PWL source, a
+``gain`` run took 239 to 252 s at tt (``signoff sim gain``, its three tt runs
+side by side, commit 7441a33). The whole sign-off's time is given in the
+README.
