@@ -16,38 +16,40 @@ A reference amplifier forces the 0.6 V bench reference across a res_high_po ladd
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 87bd78e (run C). Every bench simulates the source array extracted from its layout, with capacitance, and every other block on its schematic netlist with estimated wire loads. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner (5 for `gain_mismatch`). Crossed corners are recorded apart, in [doc/crossed_corners.rst](doc/crossed_corners.rst).
+The figures below come from the clean-clone run of `.ci/run` at commit 7441a33 (run D). Every bench simulates the source array extracted from its layout, with capacitance, and every other block on its schematic netlist with estimated wire loads. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner (5 for `gain_mismatch`). Crossed corners are recorded apart, in [doc/crossed_corners.rst](doc/crossed_corners.rst).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| INL at the load node (`inl`) | ≤ 1.0 LSB | 0.370 LSB | slow, sample 10 |
-| INL, stretch (`inl_stretch`) | ≤ 0.5 LSB | 0.370 LSB | slow, sample 10 |
-| DNL at the load node (`dnl`) | ≤ 0.5 LSB | 0.264 LSB | slow, sample 5 |
-| Best-fit offset, codes 16 to 255 (`offset`) | ±20 mV | -8.38 mV | slow, sample 8 |
-| Gain error after trim (`gain_error`) | ±0.5 % | 0.049 % | slow |
-| Settling, code 16 to 255, ½ LSB (`settling`) | ≤ 2 µs | 0.702 µs | slow |
-| Buffer phase margin at 20 pF (`buffer_pm`) | ≥ 55° | 79.1° | fast |
-| Reference loop phase margin (`bias_pm`) | ≥ 55° | 64.1° | fast |
-| Start-up after 1 µs and 1 ms ramps (`startup`) | ≤ 50 µs | 6.04 µs | slow |
+| INL at the load node (`inl`) | ≤ 1.0 LSB | 0.384 LSB | slow, sample 4 |
+| INL, stretch (`inl_stretch`) | ≤ 0.5 LSB | 0.384 LSB | slow, sample 4 |
+| DNL at the load node (`dnl`) | ≤ 0.5 LSB | 0.318 LSB | slow, sample 4 |
+| Best-fit offset, codes 16 to 255 (`offset`) | ±20 mV | -7.85 mV | slow, sample 10 |
+| Gain error after trim (`gain_error`) | ±0.5 % | 0.044 % | slow |
+| Settling, code 16 to 255, ½ LSB (`settling`) | ≤ 2 µs | 0.707 µs | slow |
+| Buffer phase margin at 20 pF (`buffer_pm`) | ≥ 55° | 79.0° | fast |
+| Reference loop phase margin (`bias_pm`) | ≥ 55° | 68.4° | fast |
+| Start-up after 1 µs and 1 ms ramps (`startup`) | ≤ 50 µs | 8.18 µs | slow |
 | Test-mode current against normal mode (`test_current`) | ≤ 1 % | 0.066 % | fast |
-| Supply current, worst code (`supply_current`) | ≤ 340 µA | 161 µA | tt |
-| Whole circuit through its logic, typical (`function_tt`) | ≤ 2 LSB | 0.075 LSB | tt |
-| Whole circuit through its logic (`function`) | ≤ 2 LSB | 0.087 LSB | slow |
+| Supply current, worst code (`supply_current`) | ≤ 340 µA | 181 µA | tt |
+| Whole circuit through its logic, typical (`function_tt`) | ≤ 2 LSB | 0.078 LSB | tt |
+| Whole circuit through its logic (`function`) | ≤ 2 LSB | 0.091 LSB | slow |
 | Model INL against transistors (`model_inl`) | ≤ 0.2 LSB | not built |  |
 | Logic bench, reset test, flow slack and violations |  | not built |  |
-| Gain error over mismatch, 5 samples (`gain_mismatch`, own) | ±0.5 % | 0.401 % | slow, sample 5 |
-| Gain error with the reference 6 % off (`gain_reference_offset`, own) | ±0.5 % | 0.184 % | tt, vref 0.636 V |
+| Gain error over mismatch, 5 samples (`gain_mismatch`, own) | ±0.5 % | 0.230 % | tt, sample 1 |
+| Gain error with the reference 6 % off (`gain_reference_offset`, own) | ±0.5 % | 0.187 % | tt, vref 0.636 V |
 | Trim step error, 32 codes (`trim_steps`, own) | ≤ 0.1 % | 0.017 % | fast |
-| Buffer's own deviation from its best-fit line (`buffer_fit`, own) | ≤ 1 mV | 0.384 mV | fast, sample 8 |
+| Buffer's own deviation from its best-fit line (`buffer_fit`, own) | ≤ 1 mV | 0.388 mV | fast, sample 10 |
 | Buffered code 16 against twice the load node (`buffer_code16`, own) | ±1 mV | -0.079 mV | fast |
-| Overshoot of the 16-to-255 step (`step_overshoot`, own) | ≤ 11 mV | 0.097 mV | fast |
+| Overshoot of the 16-to-255 step (`step_overshoot`, own) | ≤ 11 mV | 0.0006 mV | fast |
 | Undershoot of the 255-to-16 step (`step_undershoot`, own) | ≤ 11 mV | 0 mV | every corner |
-| Load and dump gate crossing during a code step (`gate_crossing`, own) | ≤ 0.5 V | 0.017 V | fast |
-| Largest drain excursion during a code step (`drain_excursion`, own) | ≤ 150 mV | 57.6 mV | slow |
-| Worst step of 16 codes or fewer through the logic (`function_steps`, own) | ≤ 0.5 LSB | 0.0097 LSB | slow |
+| Output before the ladder has settled, code 128 through both ramps (`startup_quiet`, own) | ≤ 2.34 mV | 1.49 mV | fast |
+| Output above its final value over the start-up (`startup_overshoot`, own) | ≤ 2 % | 0.67 % | slow |
+| Load and dump gate crossing during a code step (`gate_crossing`, own) | ≤ 0.5 V | 0.005 V | fast |
+| Largest drain excursion during a code step (`drain_excursion`, own) | ≤ 150 mV | 60.0 mV | slow |
+| Worst step of 16 codes or fewer through the logic (`function_steps`, own) | ≤ 0.5 LSB | 0.010 LSB | slow |
 | Gate-line capacitance of the drawn array (`gate_load`, source_array) | ≤ 20 pF | 18.5 pF | slow |
 
-Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction in run C, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should.
+Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction in run D, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should.
 
 ![Source array layout](doc/source_array.png)
 
@@ -68,7 +70,7 @@ make check     # the Python tests, then signoff run on every configuration, then
 make crossed   # each block's bench at the crossed corners, outside CI (doc/crossed_corners.rst)
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 37 minutes on 8 cores in a clean clone (run C), with other simulations sharing the machine. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
+`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 29 minutes on 8 cores in a clean clone with an empty HOME (run D). It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
 
 ## Layout of the repository
 
