@@ -47,14 +47,159 @@ include the sign-off configurations and add the corners.
      - 105 °C
      - high
 
-Every run below is ``make crossed`` at commit 4079374, with the source array
-extracted from its layout and every other block on its schematic, no mismatch.
-The test-mode runs were
-repeated at the same commit with the 1.2 µs hold of commit 74e3b51, for the
+Final run
+---------
+
+``make crossed`` at commit d70e398, the design as it stands: the ready
+detector with its supply threshold, the reference amplifier with its 24 µA
+output stage and 5.4 pF, the source array extracted from its layout, every
+other block on its schematic, no mismatch. Every figure meets its row at every
+crossing, and the reference loop keeps 63.3° or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference loop PM (``bias_loop``)
+     - Buffer PM (``buffer_loop``)
+     - Code-16 error (``buffer_loop``)
+     - Trim step error (``trim_steps``)
+     - Test-mode error (``testmode``)
+     - Gate-line load (``gate_load``)
+     - Start-up, worst ramp (``startup``)
+     - Early output, worst ramp (``startup``)
+     - Peak over final (``startup``)
+   * - ss_hot
+     - 73.9°
+     - 83.0°
+     - -0.023 mV
+     - 0.049 %
+     - 0.122 %
+     - 17.2 pF
+     - 5.02 µs
+     - 0.61 mV
+     - 0.66 %
+   * - ff_cold
+     - 65.8°
+     - 79.3°
+     - 0.035 mV
+     - 0.051 %
+     - 0.011 %
+     - 18.4 pF
+     - 5.56 µs
+     - 0.63 mV
+     - 0.59 %
+   * - sf_cold
+     - 72.5°
+     - 81.8°
+     - 0.043 mV
+     - 0.026 %
+     - 0.012 %
+     - 18.5 pF
+     - 7.53 µs
+     - 0.70 mV
+     - 0.63 %
+   * - sf_hot
+     - 74.9°
+     - 81.2°
+     - -0.077 mV
+     - 0.039 %
+     - 0.170 %
+     - 17.1 pF
+     - 4.12 µs
+     - 0.58 mV
+     - 0.66 %
+   * - fs_cold
+     - 63.3°
+     - 81.8°
+     - 0.032 mV
+     - 0.027 %
+     - 0.012 %
+     - 18.4 pF
+     - 6.29 µs
+     - 0.65 mV
+     - 0.61 %
+   * - fs_hot
+     - 70.6°
+     - 81.2°
+     - -0.073 mV
+     - 0.039 %
+     - 0.065 %
+     - 17.1 pF
+     - 3.96 µs
+     - 1.38 mV
+     - 0.66 %
+   * - ss_low_res
+     - 66.5°
+     - 79.2°
+     - 0.046 mV
+     - 0.051 %
+     - 0.010 %
+     - 18.5 pF
+     - 5.52 µs
+     - 0.72 mV
+     - 0.57 %
+   * - ff_high_res
+     - 73.5°
+     - 83.0°
+     - -0.098 mV
+     - 0.049 %
+     - 0.089 %
+     - 17.0 pF
+     - 5.32 µs
+     - 1.45 mV
+     - 0.87 %
+
+The whole DAC at ss_hot and ff_cold, at the same commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - INL, load node (``linearity``)
+     - 0.0028 LSB
+     - 0.0010 LSB
+   * - DNL, load node (``linearity``)
+     - 0.0034 LSB
+     - 0.0016 LSB
+   * - Offset (``linearity``)
+     - 0.049 mV
+     - 0.030 mV
+   * - Buffer's own fit (``linearity``)
+     - 0.502 mV
+     - 0.013 mV
+   * - Gain error after trim (``gain``)
+     - -0.019 %
+     - 0.037 %
+   * - Gain error, vref 0.564 V and 0.636 V (``gain``)
+     - 0.059 %, 0.175 %
+     - 0.192 %, 0.175 %
+   * - Settling, 16 to 255 and back (``settling``)
+     - 0.96 µs, 1.55 µs
+     - 0.39 µs, 0.52 µs
+   * - Overshoot (``settling``)
+     - 0.0000 mV
+     - 0.0018 mV
+   * - Drain excursion (``settling``)
+     - 49 mV
+     - 62 mV
+
+Nothing failed. ``make crossed`` took 47 minutes; the three ``gain`` runs at
+ff_cold took about 20 minutes each, against 4 to 8 minutes elsewhere, which
+was not looked into further.
+
+The sections after this one are the record of the earlier forms, each at the
+commit it names, with what they found.
+
+The first runs below are ``make crossed`` at commit 4079374, with the source
+array extracted from its layout and every other block on its schematic, no
+mismatch. The test-mode runs were repeated at the same commit with the 1.2 µs hold of commit 74e3b51, for the
 reason given under Test mode.
 
-Block benches
--------------
+Block benches, first run
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -299,8 +444,8 @@ the 1 ms ramp, and the design notes give the causes:
   ``ready`` at 778.7 µs, 303.9 mV early, peak 1.29 %. Every other crossing
   met both rows there.
 
-Whole DAC
----------
+Whole DAC, first run
+--------------------
 
 These runs are from commit 4079374, before the ready detector and the
 re-compensated reference loop; start-up with the detector is in the section
