@@ -62,8 +62,8 @@ check: test logic layout
 
 # Crossed corners, outside CI: each block's shortest bench at every crossing (startup
 # for the ready detector and the output hold), then the whole DAC at the two crossings
-# that left the least margin. Each bench runs
-# its corners in turn, so that it keeps one run folder, and the benches in parallel.
+# that left the least margin. Each bench runs its corners in turn, so that it keeps one
+# run folder, and the benches in parallel.
 CROSSED := crossed/krisetdac.toml
 CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_low_res ff_high_res
 CROSSED_BLOCKS := bias_loop buffer_loop testmode trim_steps startup

@@ -18,7 +18,7 @@ xbrb lowb ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * The window must hold the amplifier's own offset (6.6 mV sigma at the ladder top, bias_loop
 * at tt over 10 samples), so its edges sit where one side of the pair carries a third of
 * the tail, 78 to 86 mV out at tt, slow and fast.
-* two w 0.69 pieces a side, 100 kohm each
+* two w 0.69 pieces a side, about 100 kohm a side
 xwra1 wtail wma vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xwra2 wma wsa vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xwrb1 wtail wmb vss sky130_fd_pr__res_high_po w=0.69 l=102.54
@@ -45,7 +45,7 @@ xhv pinned vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 p
 * a slow ramp: the tap wanders through the window while vbp is already clear of vss, and
 * the ladder settles only near 1.45 V. So the supply must also have passed 1.53 V, 90 mV
 * under the lowest supply: vref against 9/23 of vdd, from 23 alike w 0.69 pieces of
-* 100 kohm (0.7 uA at 1.62 V). The pair's and mirrors' offsets, about 2 mV sigma, move the
+* about 49 kohm (1.1 Mohm, 1.4 uA at 1.62 V). The pair's and mirrors' offsets, about 2 mV sigma, move the
 * trip by 5 mV sigma.
 xsr1 vdd sd1 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr2 sd1 sd2 vss sky130_fd_pr__res_high_po w=0.69 l=102.54

@@ -364,71 +364,12 @@ every crossing reads under 0.2 %, as the table shows.
 Start-up with the ready detector
 --------------------------------
 
-``startup`` (code 128 from t = 0, a 1 µs and a 1 ms ramp) at every crossing,
-on the netlists of commit daf772b: the ready detector with its supply
-threshold, the reference amplifier with its 24 µA output stage and 5.4 pF, the
-extracted array. The ``startup_quiet`` row holds the output within 2.34 mV of
-0 V until the ladder has held within 1 % of its final value for 2 µs
-(settled), and ``startup_overshoot`` holds its peak within 2 % of its final
-value.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - 1 µs: settled, ready
-     - 1 µs: early output
-     - 1 ms: settled, ready
-     - 1 ms: early output
-     - Peak over final
-   * - ss_hot
-     - 6.02 µs, 11.08 µs
-     - 0.61 mV
-     - 688.7 µs, 950.7 µs
-     - 0.19 mV
-     - 0.66 %
-   * - ff_cold
-     - 6.57 µs, 11.39 µs
-     - 0.63 mV
-     - 801.7 µs, 951.8 µs
-     - 0.04 mV
-     - 0.59 %
-   * - sf_cold
-     - 8.54 µs, 15.98 µs
-     - 0.70 mV
-     - 833.1 µs, 956.9 µs
-     - 0.04 mV
-     - 0.63 %
-   * - sf_hot
-     - 5.13 µs, 10.82 µs
-     - 0.58 mV
-     - 586.6 µs, 779.4 µs
-     - 0.15 mV
-     - 0.66 %
-   * - fs_cold
-     - 7.29 µs, 12.77 µs
-     - 0.65 mV
-     - 892.7 µs, 951.6 µs
-     - 0.05 mV
-     - 0.61 %
-   * - fs_hot
-     - 4.96 µs, 9.14 µs
-     - 1.38 mV
-     - 514.6 µs, 775.3 µs
-     - 0.15 mV
-     - 0.66 %
-   * - ss_low_res
-     - 6.52 µs, 11.46 µs
-     - 0.72 mV
-     - 873.7 µs, 953.0 µs
-     - 0.05 mV
-     - 0.57 %
-   * - ff_high_res
-     - 6.32 µs, 12.99 µs
-     - 1.45 mV
-     - 558.3 µs, 778.5 µs
-     - 0.11 mV
-     - 0.87 %
+``startup`` (code 128 from t = 0, a 1 µs and a 1 ms ramp) ran at every crossing
+as the detector took its form. The ``startup_quiet`` row holds the output
+within 2.34 mV of 0 V until the ladder has held within 1 % of its final value
+for 2 µs (settled), and ``startup_overshoot`` holds its peak within 2 % of its
+final value. The design's figures, at commit daf772b and again in the final
+run at d70e398 (the same to every printed digit), are in the final run's table.
 
 Every crossing meets both rows. Two earlier forms missed ``startup_quiet`` on
 the 1 ms ramp, and the design notes give the causes:
