@@ -70,7 +70,7 @@ make check     # the Python tests, then signoff run on every configuration, then
 make crossed   # each block's bench at the crossed corners, outside CI (doc/crossed_corners.rst)
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 29 minutes on 8 cores in a clean clone with an empty HOME (run D). It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
+`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 29 minutes on 8 cores in a clean clone with an empty HOME (run D), and 42 minutes in a later clean-clone run at commit 0557116, which changed only comments and records and gave the same figures. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
 
 ## Layout of the repository
 
