@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches.session import Session, SpiceError  # noqa: E402
 from model import trim  # noqa: E402
-from model.measure import MeasureError, best_fit  # noqa: E402
-from model.post import FIT_FIRST, LSB_OUT, held_levels, read_table  # noqa: E402
+from analysis.measure import MeasureError, best_fit  # noqa: E402
+from analysis.post import FIT_FIRST, LSB_OUT, held_levels, read_table  # noqa: E402
 
 READ_VDD, READ_TEMP = 1.80, 27
 TEST_PIN = 0.3

@@ -1,1 +1,1 @@
-"""Measurement, trim and behavioural model code of krisetdac."""
+"""Behavioural model of krisetdac and its trim computation."""

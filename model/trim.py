@@ -6,7 +6,7 @@ load is R_tap(16) / 32. The readings may be taken at any trim code."""
 
 import numpy as np
 
-from .measure import MeasureError
+from analysis.measure import MeasureError
 
 STEP = 0.005
 NOMINAL_CODE = 16

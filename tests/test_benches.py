@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from model.post import SETTLING_END_S, STEP_DOWN_S, STEP_UP_S
+from analysis.post import SETTLING_END_S, STEP_DOWN_S, STEP_UP_S
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 SCALE = {"n": 1e-9, "u": 1e-6}

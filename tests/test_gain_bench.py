@@ -3,8 +3,8 @@ import pytest
 
 from benches import gain
 from benches.session import Session, SpiceError, errors
-from model.measure import MeasureError
-from model.post import held_levels
+from analysis.measure import MeasureError
+from analysis.post import held_levels
 
 DIE = """* one drawn resistor
 .option seed={seed}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, best_fit, crossing_level, double_injection, fit_deviation, largest_before, linearity,
+from analysis.measure import (MeasureError, best_fit, crossing_level, double_injection, fit_deviation, largest_before, linearity,
                            overshoot_pct, phase_margin, settled_at, sequence_error, settling_time, step_error)
 
 CODES = np.arange(256.0)

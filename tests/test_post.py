@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import MeasureError
-from model.post import SETTLING_END_S, STEP_DOWN_S, STEP_UP_S, settling, step_excursions
+from analysis.measure import MeasureError
+from analysis.post import SETTLING_END_S, STEP_DOWN_S, STEP_UP_S, settling, step_excursions
 
 LOW, HIGH = 0.0375, 0.598
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import post
-from model.measure import MeasureError
+from analysis import post
+from analysis.measure import MeasureError
 
 
 def write_run(folder, name, ramp, early_mv=0.5, peak_pct=1.0, ready_at=None, end=None):

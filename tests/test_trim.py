@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.measure import MeasureError
+from analysis.measure import MeasureError
 from model.trim import SOURCE_UNITS, output_slope, scale, tap_resistance, trim_code, unit_current
 
 VREF = 0.6

@@ -1,6 +1,6 @@
 """Transfer-curve plot of krisetdac for the datasheet.
 
-Run as `python3 -m model.plot DATA PNG`, DATA being the linearity bench's table."""
+Run as `python3 -m analysis.plot DATA PNG`, DATA being the linearity bench's table."""
 
 import sys
 
@@ -15,7 +15,7 @@ from .post import CODES, held_levels, read_table  # noqa: E402
 
 def main(argv):
     if len(argv) != 3:
-        sys.exit("usage: python3 -m model.plot DATA PNG")
+        sys.exit("usage: python3 -m analysis.plot DATA PNG")
     try:
         codes, levels = held_levels(read_table(argv[1], 6), CODES)
     except measure.MeasureError as error:

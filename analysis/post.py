@@ -1,6 +1,6 @@
 """Figures of the krisetdac testbenches, computed from the data that each deck writes.
 
-Run as `python3 -m model.post BENCH` in the bench's run folder ($SIGNOFF_DIR)."""
+Run as `python3 -m analysis.post BENCH` in the bench's run folder ($SIGNOFF_DIR)."""
 
 import os
 import sys
@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, trim
+from model import trim
+
+from . import measure
 
 FULL_SCALE = 0.6
 CODES = 256
@@ -224,7 +226,7 @@ BENCHES = {"trim_steps": trim_steps, "linearity": linearity, "settling": settlin
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit(f"usage: python3 -m model.post {{{','.join(BENCHES)}}}")
+        sys.exit(f"usage: python3 -m analysis.post {{{','.join(BENCHES)}}}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = BENCHES[argv[1]](folder)

@@ -79,7 +79,8 @@ make crossed   # each block's bench at the crossed corners, outside CI (doc/cros
 | `circuits/` | one hand-written SPICE subcircuit per leaf block, and `krisetdac.spice`, which joins them; `source_array.spice` and `trim_ladder.spice` are written by the scripts beside them |
 | `rtl/` | the control logic in SystemVerilog |
 | `benches/` | ngspice testbenches, the gain bench in Python, and the shared stimulus (`stimulus.spice`, written by `stimulus.py`) |
-| `model/` | measurement code (INL, DNL, best fit, settling, loop gain, phase margin, trim) used by the benches |
+| `model/` | the behavioural model of the DAC and the trim computation |
+| `analysis/` | measurement code (INL, DNL, best fit, settling, loop gain, phase margin) and the figures each bench prints |
 | `layout/` | the Magic script that draws the source array, and `render.py`, which draws `doc/source_array.png` from the built layout |
 | `signoff/` | the sign-off configurations (`krisetdac.toml` for the whole DAC, `source_array.toml` for the drawn array), the locked limits and the pending list |
 | `crossed/` | configurations for the crossed corners, which CI does not run |
