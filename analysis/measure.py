@@ -52,6 +52,12 @@ def linearity(codes, levels):
     }
 
 
+def largest_difference(first, second):
+    """Largest code-by-code distance between two curves of the same codes."""
+    first, second = _vectors(first, second, least=1)
+    return float(np.max(np.abs(first - second)))
+
+
 def fit_deviation(codes, levels):
     """Largest distance of the levels from their own best-fit line, in the levels' unit."""
     slope, intercept = best_fit(codes, levels)

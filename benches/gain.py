@@ -61,10 +61,10 @@ btemperature temperature 0 v = temper
 """
 
 
-def pwl(name, node, points, scale):
+def pwl(name, node, points, scale, reference="0"):
     """A PWL source of (time, value) points with its times in units of the parameter scale."""
     text = " ".join(f"{{{time:.6g}*{scale}}} {value:g}" for time, value in points)
-    return f"{name} {node} 0 pwl {text}"
+    return f"{name} {node} {reference} pwl {text}"
 
 
 def staircase(values, holds):

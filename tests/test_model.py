@@ -1,0 +1,141 @@
+import numpy as np
+import pytest
+
+from analysis.measure import MeasureError, largest_difference, linearity
+from model import dac
+
+UNIT = 195.3e-9
+LOAD = 6000.0
+
+
+def ideal(**changes):
+    values = dict(unit_amps=UNIT, errors=np.zeros(19), conductances=np.zeros(19), load_ohms=LOAD,
+                  buffer_gain=2.0, buffer_offset_v=0.0, floor_v=0.0, floor_decay_v=8e-3)
+    values.update(changes)
+    return dac.Parameters(**values)
+
+
+def test_enables_follow_the_decoder():
+    assert not dac.enables(0).any()
+    assert list(np.nonzero(dac.enables(1))[0]) == [18]
+    assert list(np.nonzero(dac.enables(8))[0]) == [15]
+    assert list(np.nonzero(dac.enables(16))[0]) == [0]
+    assert list(np.nonzero(dac.enables(0x35))[0]) == [0, 1, 2, 16, 18]
+    assert dac.enables(255).all()
+    units = [np.sum(dac.WEIGHTS[dac.enables(code)]) for code in range(256)]
+    assert units == list(range(256))
+    with pytest.raises(MeasureError):
+        dac.enables(256)
+
+
+def test_ideal_transfer_is_a_line_of_one_unit_a_code():
+    load, out = dac.transfer(ideal())
+    assert load[1] == pytest.approx(UNIT * LOAD)
+    assert np.allclose(np.diff(load), UNIT * LOAD)
+    assert np.allclose(out, 2 * load)
+    assert linearity(np.arange(256), load)["inl_lsb"] < 1e-9
+
+
+def test_one_source_error_is_a_step_at_its_codes():
+    errors = np.zeros(19)
+    errors[0] = 0.01
+    load, _ = dac.transfer(ideal(errors=errors))
+    steps = np.diff(load) / (UNIT * LOAD)
+    assert steps[15] == pytest.approx(1 + 16 * 0.01)
+    assert steps[14] == pytest.approx(1.0)
+    assert steps[31] == pytest.approx(1.0)
+
+
+def test_conductance_bends_the_curve_down():
+    conductances = np.full(19, 1e-9) * dac.WEIGHTS
+    load, _ = dac.transfer(ideal(conductances=conductances))
+    # v = R I n / (1 + R g n): 255 units at 1 nS a unit and 6 kohm lose 0.15 %
+    assert load[255] == pytest.approx(LOAD * UNIT * 255 / (1 + LOAD * 255e-9))
+    assert load[255] < LOAD * UNIT * 255
+    assert linearity(np.arange(256), load)["inl"][128] > 0
+
+
+def test_buffer_gain_offset_and_floor():
+    parameters = ideal(buffer_gain=1.99, buffer_offset_v=2e-3, floor_v=5e-3, floor_decay_v=9e-3)
+    assert dac.output_voltage(parameters, 0) == pytest.approx(7e-3)
+    high = dac.output_voltage(parameters, 255)
+    assert high == pytest.approx(1.99 * dac.load_voltage(parameters, 255) + 2e-3)
+    x = 1.99 * dac.load_voltage(parameters, 8)
+    assert dac.output_voltage(parameters, 8) - (x + 2e-3) == pytest.approx(5e-3 * np.exp(-x / 9e-3))
+
+
+def test_source_terms_known_answer():
+    at_zero = dac.WEIGHTS * UNIT * (1 + np.linspace(-0.02, 0.02, 19))
+    conductances = dac.WEIGHTS * 2e-9
+    high, low = at_zero - conductances * 0.3, at_zero - conductances * 0.1
+    unit, errors, found = dac.source_terms(high, low, 0.3, 0.1)
+    assert unit == pytest.approx(np.sum(at_zero) / 255)
+    assert np.allclose(found, conductances)
+    assert np.allclose(dac.WEIGHTS * unit * (1 + errors), at_zero)
+
+
+def test_source_terms_refuse_bad_readings():
+    good = dac.WEIGHTS * UNIT
+    with pytest.raises(MeasureError):
+        dac.source_terms(good[:18], good[:18], 0.3, 0.0)
+    with pytest.raises(MeasureError):
+        dac.source_terms(good, good, 0.0, 0.3)
+    garbled = good.copy()
+    garbled[4] = np.nan
+    with pytest.raises(MeasureError):
+        dac.source_terms(garbled, good, 0.3, 0.0)
+    with pytest.raises(MeasureError):
+        dac.source_terms(-good, good, 0.3, 0.0)
+
+
+def test_load_resistance():
+    assert dac.load_resistance(0.3, [25e-6, 25e-6]) == pytest.approx(6000)
+    with pytest.raises(MeasureError):
+        dac.load_resistance(0.3, [0.0])
+    with pytest.raises(MeasureError):
+        dac.load_resistance(float("nan"), [1e-6])
+
+
+def test_buffer_terms_recover_a_known_buffer_in_either_order():
+    parameters = ideal(buffer_gain=1.995, buffer_offset_v=-3e-3, floor_v=4.8e-3, floor_decay_v=8.7e-3)
+    codes = np.array([255, 64, 8, 0])
+    load = np.array([dac.load_voltage(parameters, code) for code in codes])
+    out = np.array([dac.output_voltage(parameters, code) for code in codes])
+    for order in (slice(None), slice(None, None, -1)):
+        gain, offset, floor, decay = dac.buffer_terms(load[order], out[order], codes[order])
+        assert gain == pytest.approx(1.995, rel=1e-6)
+        assert offset == pytest.approx(-3e-3, abs=1e-8)
+        assert floor == pytest.approx(4.8e-3, rel=1e-3)
+        assert decay == pytest.approx(8.7e-3, rel=1e-3)
+
+
+def test_buffer_terms_refuse_bad_readings():
+    codes = np.array([255, 64, 8, 0])
+    load = np.array([0.3, 0.075, 0.0094, 0.0])
+    with pytest.raises(MeasureError):
+        dac.buffer_terms(load[:3], 2 * load[:3], codes[:3])
+    # no shortfall at the low codes
+    with pytest.raises(MeasureError):
+        dac.buffer_terms(load, 2 * load, codes)
+    with pytest.raises(MeasureError):
+        dac.buffer_terms(load, np.array([0.6, 0.15, np.nan, 0.005]), codes)
+
+
+def test_parameters_refuse_garbage():
+    with pytest.raises(MeasureError):
+        ideal(errors=np.zeros(18))
+    with pytest.raises(MeasureError):
+        ideal(load_ohms=0.0)
+    with pytest.raises(MeasureError):
+        ideal(buffer_offset_v=float("nan"))
+
+
+def test_largest_difference_picks_either_sign_in_either_order():
+    a = np.array([0.0, 0.1, -0.3, 0.2])
+    b = np.array([0.0, -0.1, 0.1, 0.2])
+    assert largest_difference(a, b) == pytest.approx(0.4)
+    assert largest_difference(b, a) == pytest.approx(0.4)
+    with pytest.raises(MeasureError):
+        largest_difference(a, b[:3])
+    with pytest.raises(MeasureError):
+        largest_difference(a, np.array([0.0, np.nan, 0.0, 0.0]))
