@@ -84,8 +84,8 @@ mismatch samples.
        pulse can land the index anywhere.
      - medium
      - Two-flop synchronisers and one step per rising edge.
-     - Not built yet: the test sequencer and ``logic_bench`` are on the
-       pending list.
+     - ``logic`` bench (``logic_bench``, ``logic_reset``) and its planted
+       fault, ``test_step`` sampled as a level (1452 failures at tt).
    * - R10
      - 256-code sweeps by cold operating points can take CI past 30 minutes.
      - medium

@@ -99,7 +99,8 @@ make crossed   # each block's bench at the crossed corners, outside CI (doc/cros
 | clk | input | 20 MHz code clock |
 | rst_n | input | asynchronous reset, every source to the dump; it may be released at any time during power-up, because the sources stay at the dump until the internal ready detector has seen the reference loop settle with the supply above 1.53 V (about 6 µs after both), whatever `rst_n` and the code inputs do |
 | code[7:0] | input | DAC code |
-| test_en, test_step | input | test mode (the sequencer is not built yet) |
+| test_en | input | test mode, asynchronous to `clk`; held low at least 100 ns to clear the sequencer |
+| test_step | input | next source in test mode, one step for each rising edge however long the pulse; high and low at least 100 ns each, its first rising edge at least 100 ns after `test_en` rises |
 
 ## Trim
 
