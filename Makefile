@@ -11,7 +11,7 @@ SIM_RUN := build/signoff/krisetdac.sim.linearity/spec/linearity/tt
 LAYOUT := build/layout/source_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic generated layout venv test sim check crossed clean
+.PHONY: all logic generated layout flow venv test sim check crossed clean
 
 all: logic generated layout
 
@@ -47,6 +47,11 @@ $(LAYOUT): layout/source_array.tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	test -s $@
+
+# the logic through the OpenROAD flow, and the picture of its routed layout
+flow:
+	python3 flow/run.py
+	$${PYTHON_EXE:-python3} flow/layout_picture.py
 
 test: venv generated
 	$(PYTHON) -m pytest -q tests
