@@ -11,7 +11,7 @@ SIM_RUN := build/signoff/krisetdac.sim.linearity/spec/linearity/tt
 LAYOUT := build/layout/source_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic generated layout venv test sim check crossed clean
+.PHONY: all logic generated layout venv test sim check crossed yield clean
 
 all: logic generated layout
 
@@ -87,6 +87,21 @@ build/crossed/%.log:
 build/crossed/whole_%.log:
 	for corner in $(CROSSED_WORST); do \
 	  signoff sim $(CROSSED) $* --corner $$corner --samples 0 >> $@ 2>&1 || echo "error: $* $$corner" >> $@; done
+
+# Yield over mismatch, outside CI: block Monte Carlo at tt over fixed seeds (unit cell,
+# resistor unit, buffer offset), then 1000 dies drawn by the model from their spreads.
+# The record and its histograms are committed.
+YIELD := yield/krisetdac.toml
+YIELD_BENCHES := unit_cell resistor_unit buffer_offset
+YIELD_SEEDS := 100
+YIELD_JOBS := 4
+
+yield: test
+	rm -rf build/yield && mkdir -p build/yield
+	signoff sim $(YIELD) $(YIELD_BENCHES) --corner tt --samples $(YIELD_SEEDS) -j $(YIELD_JOBS) \
+	  --out build/yield/blocks > build/yield/blocks.log 2>&1; status=$$?; cat build/yield/blocks.log; exit $$status
+	$(PYTHON) -m analysis.blocks collect build/yield/blocks build/yield/spreads.json
+	$(PYTHON) -m analysis.yield_record build/yield/spreads.json doc/yield.rst doc/yield.png
 
 clean:
 	rm -rf build
