@@ -2,7 +2,7 @@
 
 `python3 -m analysis.blocks BENCH` runs in a sample's folder as the bench's post script.
 `python3 -m analysis.blocks collect RUNS SPREADS` reads every sample under RUNS/spec and
-writes the spreads that model/yield.py draws from."""
+writes the spreads that model/dies.py draws from."""
 
 import json
 import os

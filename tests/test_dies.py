@@ -1,14 +1,11 @@
 import dataclasses
-import importlib
 import json
 
 import numpy as np
 import pytest
 
 from analysis.measure import MeasureError
-from model import trim
-
-dies = importlib.import_module("model.yield")
+from model import dies, trim
 
 SPREADS = {
     "unit": {"sigma": 0.017, "mean_amps": 195.3e-9},
