@@ -11,7 +11,7 @@ SIM_RUN := build/signoff/krisetdac.sim.linearity/spec/linearity/tt
 LAYOUT := build/layout/source_array.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic generated layout flow venv test sim check crossed yield clean
+.PHONY: all logic generated layout flow venv test sim check datasheet crossed yield clean
 
 all: logic generated layout
 
@@ -64,6 +64,14 @@ sim: venv all
 check: test logic layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# The datasheet's curves (doc/*.png) and doc/characteristics.rst, from the last sign-off.
+# The folder must hold a whole `signoff run signoff/krisetdac.toml` (as `make check` leaves
+# it): a row that the run lacks is printed as missing, and a bench it lacks is not drawn.
+DATASHEET_RUN := build/signoff/krisetdac
+
+datasheet: venv
+	$(PYTHON) -m analysis.datasheet $(DATASHEET_RUN)
 
 # Crossed corners, outside CI: each block's shortest bench at every crossing (startup
 # for the ready detector and the output hold), then the whole DAC at the two crossings

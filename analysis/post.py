@@ -112,7 +112,8 @@ def step_excursions(time, vout):
     return {"overshoot_mv": overshoot * 1e3, "undershoot_mv": undershoot * 1e3}
 
 
-def _loop(voltage_file, current_file):
+def loop_response(voltage_file, current_file):
+    """(frequency, complex loop gain) of a double-injection probe's two AC runs."""
     voltages = read_table(voltage_file, 6)
     currents = read_table(current_file, 3)
     if not np.array_equal(voltages[:, 0], currents[:, 0]):
@@ -122,7 +123,11 @@ def _loop(voltage_file, current_file):
     forward = voltages[:, 4] + 1j * voltages[:, 5]
     # ngspice counts the probe's current from its + node (the forward side) through the source
     into_forward = -(currents[:, 1] + 1j * currents[:, 2])
-    gain = measure.double_injection(returned, forward, into_forward)
+    return frequency, measure.double_injection(returned, forward, into_forward)
+
+
+def _loop(voltage_file, current_file):
+    frequency, gain = loop_response(voltage_file, current_file)
     margin, crossover = measure.phase_margin(frequency, gain)
     return margin, crossover, 20 * np.log10(abs(gain[0]))
 
@@ -210,10 +215,15 @@ def whole(folder):
             "step_error_lsb": measure.step_error(held, levels, LSB_OUT), "codes_held": float(len(held))}
 
 
-def trim_steps(folder):
+def trim_response(folder):
+    """Trim codes, full-scale current relative to code 16, and each code's error from its 0.5 % step in percent."""
     codes, levels = held_levels(read_table(folder / "trim_steps.txt", 4), trim.CODES)
     relative = levels[:, 0] / levels[trim.NOMINAL_CODE, 0]
-    error = (relative - trim.scale(codes)) * 100
+    return codes, relative, (relative - trim.scale(codes)) * 100
+
+
+def trim_steps(folder):
+    codes, relative, error = trim_response(folder)
     steps = np.diff(relative) * 100
     return {"step_error_pct": float(np.max(np.abs(error))), "range_low_pct": (relative[0] - 1) * 100,
             "range_high_pct": (relative[-1] - 1) * 100, "smallest_step_pct": float(steps.min()),

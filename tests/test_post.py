@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from analysis.measure import MeasureError
-from analysis.post import SETTLING_END_S, STEP_DOWN_S, STEP_UP_S, settling, step_excursions
+from analysis.post import SETTLING_END_S, STEP_DOWN_S, STEP_UP_S, loop_response, settling, step_excursions, trim_response
+from model import trim
 
 LOW, HIGH = 0.0375, 0.598
 
@@ -56,3 +57,31 @@ def test_step_excursions_refuse_bad_input(tmp_path):
         step_excursions(time, garbled)
     with pytest.raises(MeasureError):
         settling(tmp_path)
+
+
+def test_trim_response_reads_each_code_against_code_16(tmp_path):
+    codes = np.arange(trim.CODES)
+    levels = 0.3 * trim.scale(codes)
+    levels[5] *= 1.002
+    time = np.arange(2 * trim.CODES, dtype=float)
+    step = np.repeat(codes, 2).astype(float)
+    held = np.repeat(levels, 2)
+    np.savetxt(tmp_path / "trim_steps.txt", np.column_stack([time, step, time, held]))
+    found_codes, relative, error = trim_response(tmp_path)
+    assert np.array_equal(found_codes, codes)
+    assert relative[16] == pytest.approx(1.0)
+    assert error[5] == pytest.approx(0.2 * trim.scale(5), rel=1e-6)
+    assert np.max(np.abs(np.delete(error, 5))) < 1e-9
+
+
+def test_loop_response_takes_the_probe_current_from_the_forward_side(tmp_path):
+    # a returned voltage of -100 against 1 and a forward current of 1/101 give a loop gain of (100 * 100 - 1) / 202
+    frequency = np.logspace(1, 6, 6)
+    ones = np.ones_like(frequency)
+    np.savetxt(tmp_path / "v.txt", np.column_stack([frequency, -100 * ones, 0 * ones, frequency, ones, 0 * ones]))
+    np.savetxt(tmp_path / "i.txt", np.column_stack([frequency, -ones / 101, 0 * ones]))
+    found, gain = loop_response(tmp_path / "v.txt", tmp_path / "i.txt")
+    assert np.array_equal(found, frequency)
+    assert np.allclose(gain, 49.5)
+    with pytest.raises(MeasureError):
+        loop_response(tmp_path / "v.txt", tmp_path / "absent.txt")
