@@ -59,7 +59,7 @@ test: venv generated
 # the whole DAC at typical, and its transfer curve
 sim: venv all
 	signoff sim signoff/krisetdac.toml linearity --corner tt --samples 0
-	$(PYTHON) -m analysis.plot $(SIM_RUN)/linearity.txt doc/transfer_tt.png
+	$(PYTHON) -m analysis.plot $(SIM_RUN)/linearity.txt build/transfer_tt.png
 
 check: test logic layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -380,6 +380,139 @@ Code 16 after reset read while the buffer climbs
    fast). The first code is now held 10 µs, which gives 0.079, 0.091 and
    0.085 LSB.
 
+Model
+-----
+
+Parameters and sweep from one die
+   The kit draws mismatch per device instance in the order in which the netlist
+   is expanded, so block decks would model a different die from the one the
+   transistors are swept on (review finding R21). The ``model`` bench therefore
+   runs one ngspice through its shared library on the whole DAC. It first reads
+   each source alone at the test pin at 0.3 V and at 0 V, which gives that
+   source's current and output conductance, then the load node and the buffered
+   output at codes 255, 64, 8 and 0 in normal mode, which give the load
+   resistance, the buffer's gain and offset and its shortfall below code 16.
+   After ``alterparam`` and ``reset`` it steps every code at the load node.
+
+The first sweep left source s0 in test mode
+   The index that selects the source under test was frozen at its first value
+   through the sweep, and that value selected s0, so s0 was steered to the load
+   and to the test pin at once. The transistors' INL read 5.8 LSB at tt. The
+   readings now start with a quiet step at index -1, which selects no source.
+
+A jump of many codes through the sweep decoder
+   The decoder follows the code voltage, so the step from code 0 to 255 at the
+   start of the sweep ran every code in between through the enables within one
+   20 ns edge. With the planted load fault in the circuit the run stopped on
+   "timestep too small" at that step. The sweep now climbs one code at a time
+   from the operating point at code 0, and the four buffer codes of the readings
+   drive the enables directly, each in one edge.
+
+Binary sources read at the test pin need time
+   With 0.6 µs for every source the binary sources read 0.06 to 0.27 % low and
+   their conductances came out negative (-2 to -7 nS) at tt, because a one-,
+   two- or four-unit source charges its drain's share of the drawn array's
+   capacitance slowly. They now get 1.2 µs, the test-mode bench's hold, and the
+   pin's second reading 0.4 µs. The thermometer sources read the same at any of
+   these holds.
+
+Short holds at the load node miss the binary sources' tails
+   With 0.2 µs a code, the model's INL differed from the transistors' by 0.04
+   to 0.10 LSB over the first ten mismatch samples at tt and slow, in a pattern
+   that repeats every 16 codes. The codes where s17 turns on read up to 0.1 LSB
+   low, because the load node was still settling 0.18 µs after the edge. The
+   model's own INL agreed better with the linearity bench, which holds each code
+   0.6 µs (slow, sample 4: 0.378 LSB in the model, 0.384 in ``linearity``,
+   0.418 in the model bench's 0.2 µs sweep). The sweep now holds each code
+   0.5 µs, and the difference fell to 0.007 to 0.016 LSB on the first four
+   samples at tt and slow (slow, sample 4: 0.376 LSB in the transistors). A run
+   took about 4 minutes either way, because the code changes and not the holds
+   set the sweep's time.
+
+Output conductance
+   Each 16-unit source reads 0.2 to 0.5 nS at tt, so the cascode and the
+   saturated switch give more than 30 GΩ a unit. That bends the INL by well
+   under 0.01 LSB, which is within the readings' own noise, so the conductance
+   is carried in the model but does not limit its agreement.
+
+Logic and its flow
+------------------
+
+Test sequencer
+   ``test_en`` and ``test_step`` each pass a two-flop synchroniser, and a step
+   index from 0 to 19 moves on once for each synchronised rising edge of
+   ``test_step``. Steps past the reference step (19) leave the index there, so
+   the tester can read the reference step at both test-pin voltages. The two
+   synchronisers are cleared by ``rst_n`` itself rather than by the
+   synchronised reset, so a ``test_en`` held high through the reset is already
+   synchronised when the outputs leave it, and the first outputs after release
+   are s0 rather than 100 ns of normal-mode enables. The previous-step flop
+   resets high for the same reason: a ``test_step`` already high at release is
+   not taken for an edge. The ``logic`` bench gives 0 failures and 0 unknown
+   outputs after reset. Beside the planted fault (``test_step`` taken as a
+   level, 1452 failures) it also caught a dropped synchroniser stage, two
+   swapped binary enables, a missing stop at the reference step and an index
+   left set when ``test_en`` falls, each tried by hand on a copy.
+
+Slow corner of the flow
+   The flow's own metrics give only the worst slack over both corners, so a
+   hook after the final report runs OpenROAD's ``report_checks`` for each
+   corner on the extracted layout and ``flow/run.py`` takes the worst. We first
+   used the kit's 100 °C slow Liberty, but at 1.60 V the ss cells are slower
+   cold (37.50 ns of setup slack with ``ss_n40C_1v60`` against 37.89 ns with
+   ``ss_100C_1v60`` on one layout), so the slow corner is the cold one. The fast
+   corner stays ``ff_n40C_1v95``, which leaves less hold slack than the hot one.
+   The worst hold path was a removal check from ``reset_sync[1]`` to the ``en``
+   registers at the fast corner, which is why the flow keeps a 0.1 ns hold
+   margin although the 50 ns clock leaves 37 ns of setup slack.
+
+Test mode through the logic
+   The ``sequence`` bench runs the tester's whole test sequence in one transient
+   with the RTL in d_cosim driving the transistor-level DAC. The index moves 154
+   to 201 ns after a tester edge (two synchroniser flops, then the index and
+   ``tst`` flops), so the rising edges are 1.3 µs apart for the 16-unit sources
+   and 1.7 µs apart for s15 to s18, which leaves s18 at least 1.47 µs at the
+   pin. ngspice also cuts ``trtol`` to 1 once XSPICE devices are present, which
+   adds time points even in quiet holds. With the planted logic fault the index
+   races ahead on every clock, ngspice rejects time points after Icarus has
+   moved on, and the d_cosim shim reports time reversal, which the bench takes
+   as a failed run.
+
+Planted faults
+--------------
+
+A narrow buffer output device does not fail a row
+   The first candidate for the circuit fault that moves a model figure was the
+   buffer's output NMOS drawn at a tenth of its width (W 16 for 160), which
+   should raise the output stage's shortfall below code 16. ``buffer_code16``
+   read 0.021, 0.068 and -0.013 mV at tt, slow and fast on a patched copy, all
+   inside ±1 mV, so that fault would not have been caught and was dropped.
+
+A load string one unit short
+   The circuit fault that moves the model is the fourth unit of the load's fifth
+   string returned to ``vss``, which leaves that string four units long. The
+   model's ``load_ohm`` reads 5999.9 Ω on the intact circuit and 5714.2 Ω with
+   the fault (``model``, tt, no mismatch), and ``function_tt`` goes from
+   0.078 LSB to 6.85 LSB (``whole``, tt). Test mode reads neither, so the trim
+   leaves the output slope 4.8 % low.
+
+Yield record
+------------
+
+Spreads from block Monte Carlo runs
+   ``make yield`` draws 1000 dies from spreads that block Monte Carlo runs
+   measure at tt over seeds 1 to 100: a unit current σ 1.70 % (``unit_cell``,
+   3200 units), a 6 kΩ resistor unit σ 0.183 % (``resistor_unit``, 3200 units)
+   and the buffer's output offset σ 3.51 mV (``buffer_offset``, 100 seeds).
+   Every die meets every limit. The gain error after trim has the thinnest
+   margin, σ 0.17 % with its worst die at -0.485 %. Most of that σ is the trim's
+   0.5 % quantisation (0.14 %), the ratios that test mode cannot read add
+   0.057 %, and about 0.05 % comes from the best-fit slope over codes 16 to 255
+   weighting the sources differently from the plain sum of the 19 readings. The
+   draw takes the output conductances and the buffer's shortfall as zero, which
+   the model bench supports: the conductances move the INL by under 0.01 LSB
+   and the shortfall is under 1 µV at code 16.
+
 Bench wall times
 ----------------
 
@@ -432,6 +565,22 @@ in the 30 mismatch runs of ``linearity`` and the three ``whole`` transients.
      - 3
      - 19 s
      - 16 s
+   * - model
+     - 15
+     -
+     - 240 s
+   * - sequence
+     - 1
+     -
+     - 187 s
+   * - flow
+     - 1
+     -
+     - 78 to 93 s (2 threads)
+   * - logic
+     - 1
+     -
+     - under 10 s
 
 The test-mode hold went from 0.3 µs to 1.2 µs after these were measured (see
 the source array's notes), and ``whole`` holds its first code 10 µs, both of
@@ -444,5 +593,9 @@ together; its time steps were capped at
 figure by a tenth of its margin. Three runs are in CI. With the detector, the
 re-compensated reference loop and the test pin forced by a PWL source, a
 ``gain`` run took 239 to 252 s at tt (``signoff sim gain``, its three tt runs
-side by side, commit 7441a33). The whole sign-off's time is given in the
-README.
+side by side, commit 7441a33). The benches added with the model and the
+logic have no earlier form: ``model`` took 3.9 to 4.3 minutes a sample with
+four runs side by side (``signoff sim model``, tt, slow and fast), ``sequence``
+3 minutes 7 seconds at tt, and ``flow`` 78 to 93 s on two threads. Together they
+add about 70 minutes of processor time, some 9 minutes of the whole sign-off
+on 8 cores. The whole sign-off's time is given in the README.

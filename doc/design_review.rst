@@ -9,7 +9,7 @@ it says otherwise. Findings R1 to R13 come from the first review of the plan,
 P1 to P3 from a second reading of the plan and the specification, and R14 to
 R20 from a review of the first circuit, which read its netlists, benches and
 waveforms from a clean-clone sign-off and ran the project's own benches on
-mismatch samples.
+mismatch samples. R21 comes from the review of the model's plan.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +234,18 @@ mismatch samples.
        ``settling`` reads no overshoot or undershoot at any corner.
      - ``step_overshoot`` and ``step_undershoot`` (11 mV) and ``settling`` at
        every corner.
+   * - R21
+     - The kit draws mismatch per device instance in the order in which the
+       netlist is expanded, so a deck that holds one block alone draws a
+       different die from the whole DAC with the same seed. A model fed from
+       block decks would differ from the transistors by two independent random
+       INLs (σ about 0.25 LSB for the difference), and ``model_inl`` would fail
+       on most samples with nothing wrong in the model.
+     - medium to high
+     - The ``model`` bench takes every parameter on the whole DAC's netlist in
+       the same ngspice process as the transistor sweep: each source alone at
+       the test pin at 0.3 V and 0 V, the load node and the buffer at four
+       codes, then ``alterparam`` and ``reset`` into the 256-code sweep at the
+       load node. Block Monte Carlo runs serve only the yield record, which
+       draws its own dies.
+     - ``model_inl`` at tt, slow and fast, five samples each.

@@ -139,3 +139,20 @@ def test_largest_difference_picks_either_sign_in_either_order():
         largest_difference(a, b[:3])
     with pytest.raises(MeasureError):
         largest_difference(a, np.array([0.0, np.nan, 0.0, 0.0]))
+
+
+def test_model_bench_reads_each_source_twice_then_four_codes():
+    from benches import model as bench
+
+    assert len(bench.READ_HOLDS_US) == 1 + 2 * 19 + len(bench.BUFFER_CODES)
+    text = bench.deck("header.spice", "cells.spice", 1.8)
+    # the quiet step, where the index stays through the sweep, selects no source
+    for k in range(19):
+        assert f"abs(v(index) - {2 * k + 0.5}) < 1" in text
+        assert abs(bench.QUIET - (2 * k + 0.5)) >= 1
+    # s15 (bit 3) is on at codes 255 and 8 of the buffer readings, off at 64 and 0
+    line = next(line for line in text.splitlines() if line.startswith("vread_en15 "))
+    values = [float(word) for word in line.split()[5::2]]
+    levels = [value for previous, value in zip([None] + values, values) if value != previous]
+    assert levels == [0.0, 1.8, 0.0, 1.8, 0.0]
+    assert bench.SWEEP_CODES == list(range(256))

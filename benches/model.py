@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""krisetdac model against transistors: parameters and the 256-code sweep from one ngspice, one die."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from analysis.measure import MeasureError, largest_difference, linearity  # noqa: E402
+from analysis.post import held_levels, read_table  # noqa: E402
+from benches.gain import DUT, FROZEN, SOURCES, phase_conditions, pwl, staircase  # noqa: E402
+from benches.session import Session, SpiceError  # noqa: E402
+from model import dac  # noqa: E402
+
+PIN_HIGH, PIN_LOW = 0.3, 0.0
+LOAD_PROBE = "v(xdut.xcore.load)"
+
+# readings: step 2k reads source k at the test pin at 0.3 V, step 2k + 1 at 0 V, then the
+# buffer at four codes in normal mode. The second reading of a source moves only the pin,
+# so it needs less time than the first, which moves the source from the dump. The binary
+# sources settle slowest at the pin: s18 needs about 1.2 us on the drawn array.
+THERMOMETER_HOLD_US, BINARY_HOLD_US, PIN_HOLD_US = 0.6, 1.2, 0.4
+SOURCE_HOLDS_US = [THERMOMETER_HOLD_US] * dac.THERMOMETER + [BINARY_HOLD_US] * (SOURCES - dac.THERMOMETER)
+BUFFER_CODES = (255, 64, 8, 0)
+# the output stage leaves saturation below code 16 and is slow to settle at code 0
+BUFFER_HOLDS_US = (3.0, 3.0, 3.0, 5.0)
+# A quiet step at index -1 comes first: the index stays there, frozen, through the sweep,
+# where it must leave every test switch off.
+QUIET = -1
+READ_HOLDS_US = [0.2] + [hold for first in SOURCE_HOLDS_US for hold in (first, PIN_HOLD_US)] + list(BUFFER_HOLDS_US)
+READ_STEP_NS = 100
+
+# sweep: codes 0 to 255 at the load node only, where a code settles in some 50 ns. The
+# code goes up one at a time: the decoder follows the code voltage, so a jump of many codes
+# would toggle every source in between within one edge.
+SWEEP_CODES = list(range(dac.CODES))
+SWEEP_HOLDS_US = [0.5] * dac.CODES
+SWEEP_STEP_NS = 100
+SWEEP_ENABLES = " ".join(f"sweep_en{k}" for k in range(SOURCES))
+
+
+def deck(header, netlist, vdd):
+    steps = len(READ_HOLDS_US)
+    index = staircase(list(range(QUIET, steps - 1)), READ_HOLDS_US)
+    force = staircase([PIN_HIGH] + [PIN_HIGH, PIN_LOW] * SOURCES + [PIN_HIGH] * len(BUFFER_CODES), READ_HOLDS_US)
+    sweep_code = staircase(SWEEP_CODES, SWEEP_HOLDS_US)
+    quiet = [0.0] * (1 + 2 * SOURCES)
+    buffer_enables = [dac.enables(code) for code in BUFFER_CODES]
+    read_enables = "\n".join(
+        pwl(f"vread_en{k}", f"en{k}", staircase(quiet + [vdd * on[k] for on in buffer_enables], READ_HOLDS_US),
+            "read_unit", f"sweep_en{k}") for k in range(SOURCES))
+    tests = "\n".join(f"btest{k} test_drive{k} 0 v = abs(v(index) - {2 * k + 0.5}) < 1 ? v(vdd) : 0\n"
+                      f"rtest{k} test_drive{k} tst{k} 1k" for k in range(SOURCES))
+    return f"""* krisetdac model: test-mode and buffer readings, then the sweep at the load node
+.include {header}
+.include {netlist}
+.param trim=16 read_unit=1u sweep_unit={FROZEN}
+{DUT}
+* Every figure is read after the switching has settled, so the truncation error of the
+* switching itself is allowed three times the default, as in linearity.
+.options trtol=20
+
+* readings: one source at a time to the test pin at two voltages, then the buffer
+{pwl("vindex", "index", index, "read_unit")}
+{tests}
+rtref tref 0 1k
+{pwl("vitest", "itest", force, "read_unit")}
+
+* enables: the readings' four codes in series with the sweep's decoder, each frozen at 0 in
+* the other analysis
+{read_enables}
+{pwl("vsweep_code", "code", sweep_code, "sweep_unit")}
+xcode code {SWEEP_ENABLES} vdd code_sweep
+.end
+"""
+
+
+def readings(spice, folder, vdd, temp):
+    probes = f"v(index) i(vitest) {LOAD_PROBE} v(vout) v(temperature) v(vdd)"
+    spice.command(f"save {probes}")
+    spice.command(f"tran 20n {sum(READ_HOLDS_US):g}u 0 {READ_STEP_NS}n")
+    spice.command(f"wrdata {folder}/readings.txt {probes}")
+    _, levels = held_levels(read_table(folder / "readings.txt", 12), len(READ_HOLDS_US) - 1)
+    phase_conditions(levels, vdd, temp, "readings")
+    currents = levels[:2 * SOURCES, 0]
+    buffer = levels[2 * SOURCES:, 1:3]
+    return currents[0::2], currents[1::2], buffer[:, 0], buffer[:, 1]
+
+
+def sweep(spice, folder, vdd, temp):
+    for name, value in (("read_unit", FROZEN), ("sweep_unit", "1u")):
+        spice.command(f"alterparam {name}={value}")
+    spice.command("reset")
+    spice.command(f"option temp={temp}")
+    probes = f"v(code) {LOAD_PROBE} v(temperature) v(vdd)"
+    spice.command(f"save {probes}")
+    spice.command(f"tran 10n {sum(SWEEP_HOLDS_US):g}u 0 {SWEEP_STEP_NS}n")
+    spice.command(f"wrdata {folder}/sweep.txt {probes}")
+    codes, levels = held_levels(read_table(folder / "sweep.txt", 8), dac.CODES)
+    phase_conditions(levels, vdd, temp, "sweep")
+    return codes, levels[:, 0]
+
+
+def parameters(high, low, load_v, out_v):
+    unit, errors, conductances = dac.source_terms(high, low, PIN_HIGH, PIN_LOW)
+    full_scale = BUFFER_CODES.index(dac.CODES - 1)
+    partial = dac.Parameters(unit, errors, conductances, 1.0, 1.0, 0.0, 0.0, 1.0)
+    currents = dac.source_currents(partial, load_v[full_scale])
+    load_ohms = dac.load_resistance(load_v[full_scale], currents)
+    gain, offset, floor, decay = dac.buffer_terms(load_v, out_v, BUFFER_CODES)
+    return dac.Parameters(unit, errors, conductances, load_ohms, gain, offset, floor, decay)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    (folder / "model.sp").write_text(deck(header, netlist, vdd))
+    spice = None
+    try:
+        spice = Session(folder / "model.log")
+        spice.command(f"source {folder}/model.sp")
+        high, low, load_v, out_v = readings(spice, folder, vdd, temp)
+        found = parameters(high, low, load_v, out_v)
+        codes, transistors = sweep(spice, folder, vdd, temp)
+        modelled, _ = dac.transfer(found)
+        measured, predicted = linearity(codes, transistors), linearity(codes, modelled)
+        error = largest_difference(predicted["inl"], measured["inl"])
+    except (MeasureError, SpiceError) as failure:
+        sys.exit(f"error: model: {failure}")
+    finally:
+        if spice:
+            spice.close()
+    np.savetxt(folder / "inl.txt", np.column_stack([codes, measured["inl"], predicted["inl"]]),
+               header="code transistor_inl_lsb model_inl_lsb", fmt="%.6g")
+    print(f"inl_error_lsb = {error:.6g}")
+    print(f"inl_lsb = {measured['inl_lsb']:.6g}")
+    print(f"dnl_lsb = {measured['dnl_lsb']:.6g}")
+    print(f"model_inl_lsb = {predicted['inl_lsb']:.6g}")
+    print(f"model_dnl_lsb = {predicted['dnl_lsb']:.6g}")
+    print(f"unit_na = {found.unit_amps * 1e9:.6g}")
+    print(f"load_ohm = {found.load_ohms:.6g}")
+    print(f"buffer_gain = {found.buffer_gain:.6g}")
+    print(f"buffer_offset_mv = {found.buffer_offset_v * 1e3:.6g}")
+    print(f"floor_mv = {found.floor_v * 1e3:.6g}")
+    print(f"floor_decay_mv = {found.floor_decay_v * 1e3:.6g}")
+    for k in range(SOURCES):
+        print(f"error_pct_s{k} = {found.errors[k] * 100:.6g}")
+    for k in range(SOURCES):
+        print(f"conductance_ns_s{k} = {found.conductances[k] * 1e9:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -64,7 +64,7 @@ The transfer curve above comes from `make sim` at commit d95b5ec: the typical co
 The project needs ngspice 45 with its shared library and its Icarus co-simulation library, Icarus Verilog, Magic, Python 3 and the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every miss is on the pending list.
 
 ```
-make sim       # the whole DAC at the typical corner; writes doc/transfer_tt.png
+make sim       # the whole DAC at the typical corner; writes build/transfer_tt.png
 make layout    # the source array in Magic, under build/layout
 make check     # the Python tests, then signoff run on every configuration, then signoff/pending
 make crossed   # each block's bench at the crossed corners, outside CI (doc/crossed_corners.rst)
