@@ -71,7 +71,7 @@ check: test logic layout
 DATASHEET_RUN := build/signoff/krisetdac
 
 datasheet: venv
-	$(PYTHON) -m analysis.datasheet $(DATASHEET_RUN)
+	$(PYTHON) -m analysis.datasheet $(DATASHEET_RUN) $(if $(DATASHEET_NAME),--name "$(DATASHEET_NAME)")
 
 # Crossed corners, outside CI: each block's shortest bench at every crossing (startup
 # for the ready detector and the output hold), then the whole DAC at the two crossings

@@ -153,7 +153,8 @@ mismatch samples. R21 comes from the review of the model's plan.
        every crossed corner.
      - ``gain_mismatch`` at tt, slow and fast over five samples; ``bias_pm``
        at every corner and ``bias_loop`` at the crossed corners
-       (``make crossed``, outside CI).
+       (``make crossed``, outside CI); the yield record over 1000 model dies
+       (``make yield``, outside CI, ``doc/yield.rst``).
    * - R15
      - ``vbp`` starts at 0 V, so every unit runs at full drive until the
        reference amplifier pulls it up, and with code 128 applied through the

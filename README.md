@@ -55,19 +55,20 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 The source array above is rendered by `layout/render.py` from the layout that `make layout` builds: 17 rows of 16 unit slots in a ring of dummies, the output tracks over them, and the buses under them. The placement and its reasons are in `layout/source_array.tcl`.
 
-![Transfer curve at the typical corner](doc/transfer_tt.png)
-
-The transfer curve above comes from `make sim` at commit d95b5ec: the typical corner, schematic netlists, no mismatch. Below code 16 the buffer's output stage runs out of gain, which the specification allows.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the test mode and the tester's trim procedure, every row with its typical and worst figure, and the main curves.
 
 ## Use
 
-The project needs ngspice 45 with its shared library and its Icarus co-simulation library, Icarus Verilog, Magic, Python 3 and the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every miss is on the pending list.
+The project needs ngspice 45 with its shared library and its Icarus co-simulation library, Icarus Verilog, Magic, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, Python 3 (and KLayout's Python module under `PYTHON_EXE` for the routed logic's picture) and the sky130A PDK under `PDK_ROOT`, and the sign-off command `signoff`, which is installed on the design machines. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every miss is on the pending list.
 
 ```
 make sim       # the whole DAC at the typical corner; writes build/transfer_tt.png
 make layout    # the source array in Magic, under build/layout
 make check     # the Python tests, then signoff run on every configuration, then signoff/pending
 make crossed   # each block's bench at the crossed corners, outside CI (doc/crossed_corners.rst)
+make flow      # the logic through OpenROAD into build/flow, and doc/logic_layout.png
+make yield     # block Monte Carlo and 1000 model dies, outside CI (doc/yield.rst, doc/yield.png)
+make datasheet # the datasheet's curves and doc/characteristics.rst from the last make check
 ```
 
 `make check` is the test command that CI runs (`.ci/run`). A full `make check` took 29 minutes on 8 cores in a clean clone with an empty HOME (run D), and 42 minutes in a later clean-clone run at commit 0557116, which changed only comments and records and gave the same figures. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
@@ -77,15 +78,17 @@ make crossed   # each block's bench at the crossed corners, outside CI (doc/cros
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per leaf block, and `krisetdac.spice`, which joins them; `source_array.spice` and `trim_ladder.spice` are written by the scripts beside them |
-| `rtl/` | the control logic in SystemVerilog |
-| `benches/` | ngspice testbenches, the gain bench in Python, and the shared stimulus (`stimulus.spice`, written by `stimulus.py`) |
-| `model/` | the behavioural model of the DAC and the trim computation |
-| `analysis/` | measurement code (INL, DNL, best fit, settling, loop gain, phase margin) and the figures each bench prints |
+| `rtl/` | the control logic in SystemVerilog: code register, thermometer decoder and test sequencer |
+| `benches/` | ngspice testbenches; the gain, model and test-sequence benches in Python; the logic's SystemVerilog testbenches under `benches/logic/`; the shared stimulus (`stimulus.spice`, written by `stimulus.py`) |
+| `model/` | the static model of the DAC (`dac.py`), the trim computation (`trim.py`) and the yield record's die draw (`dies.py`) |
+| `analysis/` | measurement code (INL, DNL, best fit, settling, loop gain, phase margin), the figures each bench prints, and the datasheet's and yield record's writers |
 | `layout/` | the Magic script that draws the source array, and `render.py`, which draws `doc/source_array.png` from the built layout |
 | `signoff/` | the sign-off configurations (`krisetdac.toml` for the whole DAC, `source_array.toml` for the drawn array), the locked limits and the pending list |
 | `crossed/` | configurations for the crossed corners, which CI does not run |
-| `tests/` | tests of the measurement and trim code, and planted faults under `tests/faults/` |
-| `doc/` | design review, design notes and plots |
+| `yield/` | block Monte Carlo benches for the yield record, which CI does not run |
+| `flow/` | the logic's OpenROAD flow (sky130hd) and the script that prints its slack and violations |
+| `tests/` | tests of the measurement, model and trim code, and planted faults under `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, records and plots |
 
 ## Ports
 
