@@ -414,7 +414,11 @@ Binary sources read at the test pin need time
    two- or four-unit source charges its drain's share of the drawn array's
    capacitance slowly. They now get 1.2 µs, the test-mode bench's hold, and the
    pin's second reading 0.4 µs. The thermometer sources read the same at any of
-   these holds.
+   these holds. The binary sources' conductances still read negative, -0.3 to
+   -2.9 nS on the tt samples of run E, so their current rises slightly with the
+   pin voltage. We did not find why. The largest, -2.9 nS on the four-unit
+   source, moves its current by 0.9 nA over the load's 0.3 V, which is
+   0.005 LSB.
 
 Short holds at the load node miss the binary sources' tails
    With 0.2 µs a code, the model's INL differed from the transistors' by 0.04
@@ -430,8 +434,9 @@ Short holds at the load node miss the binary sources' tails
    set the sweep's time.
 
 Output conductance
-   Each 16-unit source reads 0.2 to 0.5 nS at tt, so the cascode and the
-   saturated switch give more than 30 GΩ a unit. That bends the INL by well
+   Each 16-unit source reads under 0.5 nS at tt (0.01 to 0.33 nS on the tt
+   samples of run E), so the cascode and the saturated switch give more than
+   30 GΩ a unit. That bends the INL by well
    under 0.01 LSB, which is within the readings' own noise, so the conductance
    is carried in the model but does not limit its agreement.
 
@@ -598,4 +603,9 @@ logic have no earlier form: ``model`` took 3.9 to 4.3 minutes a sample with
 four runs side by side (``signoff sim model``, tt, slow and fast), ``sequence``
 3 minutes 7 seconds at tt, and ``flow`` 78 to 93 s on two threads. Together they
 add about 70 minutes of processor time, some 9 minutes of the whole sign-off
-on 8 cores. The whole sign-off's time is given in the README.
+on 8 cores. In the clean-clone run E (commit bf82319) each run took longer
+than on its own, with all 8 cores busy: ``linearity`` 244 s on average over its
+30 runs, ``gain`` 361 s over 20, ``model`` 288 s over 15, ``startup`` 269 s,
+``whole`` about 135 s, ``sequence`` 173 s and ``flow`` 136 s (first and last
+file of each run folder). The whole sign-off took 50 minutes there, over the
+30-minute aim, with 355 minutes of processor time.

@@ -1,0 +1,231 @@
+krisetdac datasheet
+===================
+
+krisetdac is an 8-bit segmented current-steering DAC that sets the
+dynamic-voltage-scaling target of a buck controller on a SKY130
+power-management chip. It steps 2.34 mV over 0 to 0.6 V and drives the buck's
+20 pF reference input through a buffer with a gain of 2. Five trim pins scale
+the full scale over ±8 % in 0.5 % steps, and a test mode lets the production
+tester read each current source alone and compute the trim code.
+
+A reference amplifier forces the 0.6 V reference across a res_high_po ladder and
+drives the gate line ``vbp`` of every unit current source, so the unit current
+is V/R (195.3 nA). The 255 source units form 15 thermometer sources of 16 units
+(s0 to s14) and four binary sources of 8, 4, 2 and 1 units (s15 to s18). Each
+source goes to the 6 kΩ load, to the dump or to the test pin through three lvt
+switches, whose make-before-break drivers keep one switch conducting through
+every change of state. The load node reaches ``vref * code / 512`` and the
+buffer doubles it, so ``vout = vref * code / 256``. The load, the ladder and the
+buffer's feedback divider are built from one matched resistor unit, so the
+full scale is a resistor ratio.
+
+Block diagram
+-------------
+
+::
+
+     bias_core ──ib_amp──► reference_amp ◄── vref
+                                ▲ fb  │ vbp (gates of every unit)
+                                │     ├──────────► replica_bias ──► ib_buf
+   trim[4:0] ──► trim_ladder ◄── ref ◄── source_array ── s0..s18 ──► steering ×19 ──► load ──► buffer_amp ──► vout
+                     │                  16 reference + 255 units      │dump │itest   │          ▲ buffer_feedback
+                     └── itest                                        vss   itest  load_resistor
+                                          ready_detector ──► ready (steering, output_hold)
+   clk rst_n code[7:0] test_en test_step ──► krisetdac_logic ──► en[18:0] tst[18:0] tref
+
+The source array is drawn (``make layout``) and simulated extracted, with
+capacitance, in every bench. The other analog blocks are simulated on their
+schematic netlists with estimated wire loads, and the logic is synthesisable
+SystemVerilog that runs as RTL in the benches and goes through the OpenROAD flow
+for sky130hd.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V.
+   * - vref
+     - analog in
+     - 0.6 V reference. The output slope is ``vref / 256`` a code after trim.
+   * - vout
+     - analog out
+     - 0 to 0.6 V into the buck's 20 pF reference input.
+   * - itest
+     - analog
+     - Test pin. The tester forces it, with sensing at the pin, and reads the
+       current that flows out of it. In normal operation it is held at 0.3 V
+       or left to the tester's force line.
+   * - trim0 to trim4
+     - digital in
+     - Trim code, static. 16 (10000b) is nominal, and each step moves the
+       full scale by 0.5 %.
+   * - clk
+     - digital in
+     - 20 MHz. The code is registered on its rising edge.
+   * - rst_n
+     - digital in
+     - Asynchronous reset, released on a clock edge. While it is low every
+       source is at the dump.
+   * - code[7:0]
+     - digital in
+     - DAC code, synchronous to ``clk``.
+   * - test_en
+     - digital in
+     - Test mode, asynchronous to ``clk``. It must stay low at least 100 ns to
+       clear the sequencer.
+   * - test_step
+     - digital in
+     - Next source in test mode, asynchronous to ``clk``. One step is taken for
+       each rising edge, however long the pulse. High and low at least 100 ns
+       each, and the first rising edge at least 100 ns after ``test_en`` rises.
+
+There is no ready pin. An internal ready detector holds every source at the
+dump and the buffer's output low from power-up until the reference loop has
+settled with the supply above 1.53 V, and lets the first code in about 6 µs
+after both. ``rst_n`` may therefore be released at any time during power-up,
+and the code inputs may move freely, without the output leaving 0 V early.
+
+A code change appears at every switch on one clock edge. The test sequencer
+takes ``test_en`` and ``test_step`` through two-flop synchronisers, so the test
+pin shows the next source at most 200 ns (four clock edges) after a counted
+edge, before the analog settling.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply ``vdd``
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 105 °C
+   * - Reference ``vref``
+     - 0.6 V (the trim also covers 0.564 to 0.636 V)
+   * - Load on ``vout``
+     - 20 pF
+   * - Clock
+     - 20 MHz
+   * - Trim readings
+     - 1.80 V and 27 °C, trim code then held at every corner
+
+Test mode and trim
+------------------
+
+With ``test_en`` high every ``en`` is low and the sequencer raises one ``tst``
+at a time. Its index starts at s0 and moves on once for each rising edge of
+``test_step``, through s18, and then to the reference step, where ``tref``
+moves the ladder's bottom from ``vss`` to the test pin. Further steps leave it
+at the reference step. The tester computes the trim code as follows.
+
+1. Power the die at 1.80 V and 27 °C, with any trim code (16 is usual), and
+   wait 50 µs for the start-up.
+2. Force the test pin to 0.3 V and raise ``test_en``. After 100 ns the pin
+   carries s0.
+3. Read the pin current after it has settled: 1.0 µs for a 16-unit source and
+   1.2 µs for s15 to s18, counted from the source's arrival at the pin.
+4. Pulse ``test_step`` (at least 100 ns high and 100 ns low) to move to the
+   next source, and read it. Repeat until s18 has been read.
+5. Pulse ``test_step`` once more for the reference step. Read the ladder's
+   current with the pin at 0.3 V, then force the pin to 0 V and read it again,
+   each after 5 µs.
+6. Drop ``test_en`` and hold it low at least 100 ns. The sequencer clears and
+   the DAC returns to normal operation.
+7. Compute the trim code with ``model/trim.py``. The tap resistance is
+   ``R_tap = 0.3 V / (I(0 V) - I(0.3 V)) - 16.8 Ω``, the bottom switch's
+   nominal on-resistance being subtracted, and the unit current is the sum of
+   the 19 source currents over 255. The output slope at trim code ``c`` is
+   ``2 (R_tap / 32) I_unit`` scaled by ``(1 + 0.005 (c - 16)) / (1 + 0.005
+   (c_read - 16))``, and the trim code is the one whose slope lies nearest
+   ``vref / 256``, clipped to 0 to 31.
+
+As an example, a die whose unit current reads 2 % low at code 16, with the tap
+at its nominal 192 kΩ, gets trim code 20. Test mode cannot read the
+load-to-ladder ratio or the buffer's feedback ratio. Both are matched by area,
+and the yield record below gives what they leave.
+
+Electrical characteristics
+--------------------------
+
+The table below is generated by ``make datasheet`` from one whole sign-off run
+(``signoff run signoff/krisetdac.toml``), named in its first line. The corners
+are tt (1.80 V, 27 °C), slow (ss, 1.62 V, -40 °C, high resistors and
+capacitors) and fast (ff, 1.98 V, 105 °C, low resistors and capacitors).
+Mismatch rows take fixed-seed samples, the same die at each corner. The typical
+figure of a row judged on samples only is the median of its tt samples. A
+figure marked "extracted array" comes from a bench that simulates the drawn
+source array extracted, with every other block on its schematic. The model's
+figures are the yield record's, below.
+
+.. include:: characteristics.rst
+   :start-after: ==========================
+
+Curves
+------
+
+Each curve is drawn by ``make datasheet`` from the same sign-off run as the
+table, and names the bench, corner and sample it shows.
+
+.. image:: transfer.png
+
+The transfer curve, with INL and DNL at the load node at tt and at the corner
+and sample with the worst INL. Below code 16 the buffer's output stage leaves
+saturation and the output stays a few millivolts above its line, which the
+specification allows.
+
+.. image:: settling.png
+
+The step from code 16 to 255 and back into 20 pF.
+
+.. image:: loop_gain.png
+
+Loop gain and phase of the buffer at codes 16 and 255, and of the reference
+loop with the array's gate load on ``vbp``.
+
+.. image:: startup.png
+
+Start-up with code 128 applied throughout, after supply ramps of 1 µs and 1 ms.
+
+.. image:: trim_steps.png
+
+The full-scale current at each of the 32 trim codes against code 16, and each
+code's error from its 0.5 % step.
+
+.. image:: model_inl.png
+
+The model's INL against the transistors' at tt and at the sample where they
+differ most. The model takes every source's current and output conductance,
+the load and the buffer from readings on the same die in the same simulation
+(``model/dac.py``, ``benches/model.py``).
+
+Yield
+-----
+
+Records too long for the sign-off use the model. ``make yield`` draws 1000 dies
+from spreads that block Monte Carlo runs measured, and gives the distributions
+of INL, DNL, offset and the gain error after trim.
+
+.. include:: yield.rst
+   :start-after: ===================
+
+Logic
+-----
+
+The logic (``rtl/krisetdac_logic.sv``) holds the code register, the 4-to-15
+thermometer decoder and the test sequencer, and every output comes from a
+flip-flop. Its self-checking testbench and reset test run in Icarus (``logic``
+bench), and ``flow/`` takes it through OpenROAD's stock flow for sky130hd with
+the slow and fast Liberty, a 5 % derate and a hold margin. The routed block is
+below.
+
+.. image:: logic_layout.png

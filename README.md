@@ -16,7 +16,7 @@ A reference amplifier forces the 0.6 V bench reference across a res_high_po ladd
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 7441a33 (run D). Every bench simulates the source array extracted from its layout, with capacitance, and every other block on its schematic netlist with estimated wire loads. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner (5 for `gain_mismatch`). Crossed corners are recorded apart, in [doc/crossed_corners.rst](doc/crossed_corners.rst).
+The figures below come from the clean-clone run of `.ci/run` at commit bf82319 (run E). Every bench simulates the source array extracted from its layout, with capacitance, and every other block on its schematic netlist with estimated wire loads. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner (5 for `gain_mismatch`). Crossed corners are recorded apart, in [doc/crossed_corners.rst](doc/crossed_corners.rst).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -33,8 +33,12 @@ The figures below come from the clean-clone run of `.ci/run` at commit 7441a33 (
 | Supply current, worst code (`supply_current`) | ≤ 340 µA | 181 µA | tt |
 | Whole circuit through its logic, typical (`function_tt`) | ≤ 2 LSB | 0.078 LSB | tt |
 | Whole circuit through its logic (`function`) | ≤ 2 LSB | 0.091 LSB | slow |
-| Model INL against transistors (`model_inl`) | ≤ 0.2 LSB | not built |  |
-| Logic bench, reset test, flow slack and violations |  | not built |  |
+| Model INL against transistors, code by code (`model_inl`) | ≤ 0.2 LSB | 0.016 LSB | fast, sample 2 |
+| Logic bench failures (`logic_bench`) | 0 | 0 | RTL |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | RTL |
+| Setup slack of the routed logic (`flow_setup_slack`) | ≥ 0 ns | 37.83 ns | slow and fast Liberty, 5 % derate |
+| Hold slack of the routed logic (`flow_hold_slack`) | ≥ 0 ns | 0.132 ns | slow and fast Liberty, 5 % derate |
+| Routing violations (`flow_violations`) | 0 | 0 | routed layout |
 | Gain error over mismatch, 5 samples (`gain_mismatch`, own) | ±0.5 % | 0.230 % | tt, sample 1 |
 | Gain error with the reference 6 % off (`gain_reference_offset`, own) | ±0.5 % | 0.187 % | tt, vref 0.636 V |
 | Trim step error, 32 codes (`trim_steps`, own) | ≤ 0.1 % | 0.017 % | fast |
@@ -47,9 +51,10 @@ The figures below come from the clean-clone run of `.ci/run` at commit 7441a33 (
 | Load and dump gate crossing during a code step (`gate_crossing`, own) | ≤ 0.5 V | 0.005 V | fast |
 | Largest drain excursion during a code step (`drain_excursion`, own) | ≤ 150 mV | 60.0 mV | slow |
 | Worst step of 16 codes or fewer through the logic (`function_steps`, own) | ≤ 0.5 LSB | 0.010 LSB | slow |
+| Test sequence through the logic's RTL, steps with the wrong source or `tref` (`test_sequence`, own) | 0 | 0 | tt |
 | Gate-line capacitance of the drawn array (`gate_load`, source_array) | ≤ 20 pF | 18.5 pF | slow |
 
-Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction in run D, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should.
+Both configurations ended SIGNOFF PASS in run E, and `signoff/pending` is empty. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should. The three planted faults of `signoff/krisetdac.toml` were caught in run E: the mirrored gate driver (`gate_crossing`), `test_step` taken as a level (`logic_bench`) and a load string one unit short (`function_tt`; the model's `load_ohm` moves from 6000 Ω to 5714 Ω with it). The yield over 1000 model dies is in [doc/yield.rst](doc/yield.rst): none falls outside a limit, and the worst gain error after trim is -0.485 %.
 
 ![Source array layout](doc/source_array.png)
 
@@ -71,7 +76,7 @@ make yield     # block Monte Carlo and 1000 model dies, outside CI (doc/yield.rs
 make datasheet # the datasheet's curves and doc/characteristics.rst from the last make check
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 29 minutes on 8 cores in a clean clone with an empty HOME (run D), and 42 minutes in a later clean-clone run at commit 0557116, which changed only comments and records and gave the same figures. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
+`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 50 minutes on 8 cores in a clean clone with an empty HOME (run E), against 29 minutes in run D before the model, logic, flow and test-sequence benches were added (a later clean-clone run of that design, at commit 0557116, took 42 minutes on a busier machine). The figures of the rows both runs share are the same. Run E used 355 minutes of processor time, of which the 30 `linearity` runs took about 122, the 20 `gain` runs 120 and the 15 `model` runs 72 (times read from the run folders). That is over the 30-minute aim and inside the 120-minute limit. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
 
 ## Layout of the repository
 
