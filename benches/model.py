@@ -34,9 +34,10 @@ QUIET = -1
 READ_HOLDS_US = [0.2] + [hold for first in SOURCE_HOLDS_US for hold in (first, PIN_HOLD_US)] + list(BUFFER_HOLDS_US)
 READ_STEP_NS = 100
 
-# sweep: codes 0 to 255 at the load node only, where a code settles in some 50 ns. The
-# code goes up one at a time: the decoder follows the code voltage, so a jump of many codes
-# would toggle every source in between within one edge.
+# sweep: codes 0 to 255 at the load node only. A binary source's drain on the drawn array
+# still moves the load node by 0.1 LSB 0.18 us after its edge, so each code is held 0.5 us.
+# The code goes up one at a time: the decoder follows the code voltage, so a jump of many
+# codes would toggle every source in between within one edge.
 SWEEP_CODES = list(range(dac.CODES))
 SWEEP_HOLDS_US = [0.5] * dac.CODES
 SWEEP_STEP_NS = 100

@@ -130,7 +130,7 @@ at the reference step. The tester computes the trim code as follows.
 
 1. Power the die at 1.80 V and 27 °C, with any trim code (16 is usual), and
    wait 50 µs for the start-up.
-2. Force the test pin to 0.3 V and raise ``test_en``. After 100 ns the pin
+2. Force the test pin to 0.3 V and raise ``test_en``. Within 200 ns the pin
    carries s0.
 3. Read the pin current after it has settled: 1.0 µs for a 16-unit source and
    1.2 µs for s15 to s18, counted from the source's arrival at the pin.
