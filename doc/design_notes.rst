@@ -428,17 +428,18 @@ Short holds at the load node miss the binary sources' tails
    model's own INL agreed better with the linearity bench, which holds each code
    0.6 µs (slow, sample 4: 0.378 LSB in the model, 0.384 in ``linearity``,
    0.418 in the model bench's 0.2 µs sweep). The sweep now holds each code
-   0.5 µs, and the difference fell to 0.007 to 0.016 LSB on the first four
-   samples at tt and slow (slow, sample 4: 0.376 LSB in the transistors). A run
+   0.5 µs, and the difference fell to 0.007 to 0.016 LSB over the fifteen
+   samples of the row (run E, worst at fast, sample 2; slow, sample 4 reads
+   0.376 LSB in the transistors). A run
    took about 4 minutes either way, because the code changes and not the holds
    set the sweep's time.
 
 Output conductance
    Each 16-unit source reads under 0.5 nS at tt (0.01 to 0.33 nS on the tt
    samples of run E), so the cascode and the saturated switch give more than
-   30 GΩ a unit. That bends the INL by well
-   under 0.01 LSB, which is within the readings' own noise, so the conductance
-   is carried in the model but does not limit its agreement.
+   30 GΩ a unit. That bends the INL by well under 0.01 LSB, which is within
+   the readings' own noise, so the conductance is carried in the model but does
+   not limit its agreement.
 
 Logic and its flow
 ------------------
@@ -457,7 +458,7 @@ Test sequencer
    outputs after reset. Beside the planted fault (``test_step`` taken as a
    level, 1452 failures) it also caught a dropped synchroniser stage, two
    swapped binary enables, a missing stop at the reference step and an index
-   left set when ``test_en`` falls, each tried by hand on a copy.
+   left set when ``test_en`` falls, each applied to a copy of the RTL.
 
 Slow corner of the flow
    The flow's own metrics give only the worst slack over both corners, so a
@@ -496,10 +497,11 @@ A narrow buffer output device does not fail a row
 A load string one unit short
    The circuit fault that moves the model is the fourth unit of the load's fifth
    string returned to ``vss``, which leaves that string four units long. The
-   model's ``load_ohm`` reads 5999.9 Ω on the intact circuit and 5714.2 Ω with
-   the fault (``model``, tt, no mismatch), and ``function_tt`` goes from
-   0.078 LSB to 6.85 LSB (``whole``, tt). Test mode reads neither, so the trim
-   leaves the output slope 4.8 % low.
+   model's ``load_ohm`` reads 5998.9 to 6001.6 Ω on the intact circuit (the
+   five tt samples of ``model_inl`` in run E) and 5714.2 Ω with the fault
+   (``model``, tt, no mismatch), and ``function_tt`` goes from 0.078 LSB to
+   6.85 LSB (``whole``, tt). Test mode does not read the load, so the trim
+   would leave the output slope 4.8 % low.
 
 Yield record
 ------------
