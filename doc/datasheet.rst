@@ -213,8 +213,8 @@ Yield
 -----
 
 Records too long for the sign-off use the model. ``make yield`` draws 1000 dies
-from spreads that block Monte Carlo runs measured, and gives the distributions
-of INL, DNL, offset and the gain error after trim.
+from spreads that block Monte Carlo runs measured (made at commit 76525f4), and
+gives the distributions of INL, DNL, offset and the gain error after trim.
 
 .. include:: yield.rst
    :start-after: ===================

@@ -54,7 +54,7 @@ The figures below come from the clean-clone run of `.ci/run` at commit bf82319 (
 | Test sequence through the logic's RTL, steps with the wrong source or `tref` (`test_sequence`, own) | 0 | 0 | tt |
 | Gate-line capacitance of the drawn array (`gate_load`, source_array) | ≤ 20 pF | 18.5 pF | slow |
 
-Both configurations ended SIGNOFF PASS in run E, and `signoff/pending` is empty. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should. The three planted faults of `signoff/krisetdac.toml` were caught in run E: the mirrored gate driver (`gate_crossing`), `test_step` taken as a level (`logic_bench`) and a load string one unit short (`function_tt`; the model's `load_ohm` moves from about 6000 Ω to 5714 Ω with it, as the design notes record). The yield over 1000 model dies is in [doc/yield.rst](doc/yield.rst): none falls outside a limit, and the worst gain error after trim is -0.485 %.
+Both configurations ended SIGNOFF PASS in run E, and `signoff/pending` is empty. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should. The three planted faults of `signoff/krisetdac.toml` were caught in run E: the mirrored gate driver (`gate_crossing`), `test_step` taken as a level (`logic_bench`) and a load string one unit short (`function_tt`; the model's `load_ohm` moves from about 6000 Ω to 5714 Ω with it, as the design notes record). The yield over 1000 model dies is in [doc/yield.rst](doc/yield.rst), from `make yield` with its block Monte Carlo runs made at commit 76525f4: none falls outside a limit, and the worst gain error after trim is -0.485 %.
 
 ![Source array layout](doc/source_array.png)
 
