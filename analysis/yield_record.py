@@ -98,8 +98,8 @@ def record(blocks, results, image):
         "The 16 reference units set the unit current through the reference loop, and so the gain, which"
         " the trim corrects, but not the linearity. The trim cannot see the load-to-ladder ratio or the"
         " feedback divider, and it moves the gain in 0.5 % steps. The output conductances are taken as"
-        " zero, because the model bench reads under 0.5 nS for a 16-unit source at tt, which bends the"
-        " INL by well under 0.01 LSB. The buffer's low-code shortfall is taken as zero too, because it"
+        " zero, because the model bench reads under 0.04 nS for every source at tt, which bends the"
+        " INL by under 0.001 LSB. The buffer's low-code shortfall is taken as zero too, because it"
         " is 3.3 mV at code 0 and under 1 µV by code 16, where the fits begin. The trim steps are taken"
         " as exact (``trim_steps`` bounds their error at 0.1 %), and the test-mode readings as free of"
         " error.")

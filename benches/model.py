@@ -19,19 +19,21 @@ from model import dac  # noqa: E402
 PIN_HIGH, PIN_LOW = 0.3, 0.0
 LOAD_PROBE = "v(xdut.xcore.load)"
 
-# readings: step 2k reads source k at the test pin at 0.3 V, step 2k + 1 at 0 V, then the
-# buffer at four codes in normal mode. The second reading of a source moves only the pin,
-# so it needs less time than the first, which moves the source from the dump. The binary
+# readings: steps 0 to 18 read source k at the test pin at 0.3 V, step 19 moves the pin to
+# 0 V with every source at the dump, steps 20 to 38 read source k again, then the buffer at
+# four codes in normal mode. A pin step under a connected source dips its drain, which a
+# small source recharges slowly: 0.4 us after it, s16 still read 0.1 % low. The binary
 # sources settle slowest at the pin: s18 needs about 1.2 us on the drawn array.
-THERMOMETER_HOLD_US, BINARY_HOLD_US, PIN_HOLD_US = 0.6, 1.2, 0.4
+THERMOMETER_HOLD_US, BINARY_HOLD_US, PIN_MOVE_US = 0.6, 1.2, 0.2
 SOURCE_HOLDS_US = [THERMOMETER_HOLD_US] * dac.THERMOMETER + [BINARY_HOLD_US] * (SOURCES - dac.THERMOMETER)
+SECOND_PASS = SOURCES + 1
 BUFFER_CODES = (255, 64, 8, 0)
 # the output stage leaves saturation below code 16 and is slow to settle at code 0
 BUFFER_HOLDS_US = (3.0, 3.0, 3.0, 5.0)
 # A quiet step at index -1 comes first: the index stays there, frozen, through the sweep,
 # where it must leave every test switch off.
 QUIET = -1
-READ_HOLDS_US = [0.2] + [hold for first in SOURCE_HOLDS_US for hold in (first, PIN_HOLD_US)] + list(BUFFER_HOLDS_US)
+READ_HOLDS_US = [0.2] + SOURCE_HOLDS_US + [PIN_MOVE_US] + SOURCE_HOLDS_US + list(BUFFER_HOLDS_US)
 READ_STEP_NS = 100
 
 # sweep: codes 0 to 255 at the load node only. A binary source's drain on the drawn array
@@ -47,14 +49,16 @@ SWEEP_ENABLES = " ".join(f"sweep_en{k}" for k in range(SOURCES))
 def deck(header, netlist, vdd):
     steps = len(READ_HOLDS_US)
     index = staircase(list(range(QUIET, steps - 1)), READ_HOLDS_US)
-    force = staircase([PIN_HIGH] + [PIN_HIGH, PIN_LOW] * SOURCES + [PIN_HIGH] * len(BUFFER_CODES), READ_HOLDS_US)
+    force = staircase([PIN_HIGH] * (1 + SOURCES) + [PIN_LOW] * (1 + SOURCES) + [PIN_HIGH] * len(BUFFER_CODES),
+                      READ_HOLDS_US)
     sweep_code = staircase(SWEEP_CODES, SWEEP_HOLDS_US)
-    quiet = [0.0] * (1 + 2 * SOURCES)
+    quiet = [0.0] * (2 + 2 * SOURCES)
     buffer_enables = [dac.enables(code) for code in BUFFER_CODES]
     read_enables = "\n".join(
         pwl(f"vread_en{k}", f"en{k}", staircase(quiet + [vdd * on[k] for on in buffer_enables], READ_HOLDS_US),
             "read_unit", f"sweep_en{k}") for k in range(SOURCES))
-    tests = "\n".join(f"btest{k} test_drive{k} 0 v = abs(v(index) - {2 * k + 0.5}) < 1 ? v(vdd) : 0\n"
+    tests = "\n".join(f"btest{k} test_drive{k} 0 v = (abs(v(index) - {k}) < 0.5 || abs(v(index) - {SECOND_PASS + k}) < 0.5)"
+                      " ? v(vdd) : 0\n"
                       f"rtest{k} test_drive{k} tst{k} 1k" for k in range(SOURCES))
     return f"""* krisetdac model: test-mode and buffer readings, then the sweep at the load node
 .include {header}
@@ -65,7 +69,7 @@ def deck(header, netlist, vdd):
 * switching itself is allowed three times the default, as in linearity.
 .options trtol=20
 
-* readings: one source at a time to the test pin at two voltages, then the buffer
+* readings: one source at a time to the test pin at 0.3 V, then again at 0 V, then the buffer
 {pwl("vindex", "index", index, "read_unit")}
 {tests}
 rtref tref 0 1k
@@ -87,9 +91,9 @@ def readings(spice, folder, vdd, temp):
     spice.command(f"wrdata {folder}/readings.txt {probes}")
     _, levels = held_levels(read_table(folder / "readings.txt", 12), len(READ_HOLDS_US) - 1)
     phase_conditions(levels, vdd, temp, "readings")
-    currents = levels[:2 * SOURCES, 0]
-    buffer = levels[2 * SOURCES:, 1:3]
-    return currents[0::2], currents[1::2], buffer[:, 0], buffer[:, 1]
+    currents = levels[:, 0]
+    buffer = levels[SECOND_PASS + SOURCES:, 1:3]
+    return currents[:SOURCES], currents[SECOND_PASS:SECOND_PASS + SOURCES], buffer[:, 0], buffer[:, 1]
 
 
 def sweep(spice, folder, vdd, temp):

@@ -408,17 +408,19 @@ A jump of many codes through the sweep decoder
    from the operating point at code 0, and the four buffer codes of the readings
    drive the enables directly, each in one edge.
 
-Binary sources read at the test pin need time
+Test-pin readings of the small sources
    With 0.6 µs for every source the binary sources read 0.06 to 0.27 % low and
    their conductances came out negative (-2 to -7 nS) at tt, because a one-,
    two- or four-unit source charges its drain's share of the drawn array's
-   capacitance slowly. They now get 1.2 µs, the test-mode bench's hold, and the
-   pin's second reading 0.4 µs. The thermometer sources read the same at any of
-   these holds. The binary sources' conductances still read negative, -0.3 to
-   -2.9 nS on the tt samples of run E, so their current rises slightly with the
-   pin voltage. We did not find why. The largest, -2.9 nS on the four-unit
-   source, moves its current by 0.9 nA over the load's 0.3 V, which is
-   0.005 LSB.
+   capacitance slowly. With 1.2 µs for s15 to s18, the test-mode bench's hold,
+   they still read negative, -0.3 to -2.9 nS over the tt samples of run E. The
+   second reading was the cause: the pin stepped from 0.3 V to 0 V under the
+   connected source, which dipped its drain, and 0.4 µs later s16 was still
+   recovering at 0.1 % low. The bench now reads all 19 sources at 0.3 V, moves
+   the pin to 0 V while every source is at the dump, and reads them all again,
+   each switched in from the dump with its full hold. At tt without mismatch
+   every source then reads 0.017 to 0.038 nS, positive, and the binary sources'
+   errors fell from -0.1 % to under 0.02 % (``model``, tt).
 
 Short holds at the load node miss the binary sources' tails
    With 0.2 µs a code, the model's INL differed from the transistors' by 0.04
@@ -435,11 +437,11 @@ Short holds at the load node miss the binary sources' tails
    set the sweep's time.
 
 Output conductance
-   Each 16-unit source reads under 0.5 nS at tt (0.01 to 0.33 nS on the tt
-   samples of run E), so the cascode and the saturated switch give more than
-   30 GΩ a unit. That bends the INL by well under 0.01 LSB, which is within
-   the readings' own noise, so the conductance is carried in the model but does
-   not limit its agreement.
+   Every source reads 0.017 to 0.038 nS at tt without mismatch, about the same
+   for one unit as for sixteen, so the cascode and the saturated switch leave
+   the source's output resistance near 30 GΩ or more whatever its size. That
+   bends the INL by under 0.001 LSB, so the conductance is carried in the model
+   but does not limit its agreement.
 
 Logic and its flow
 ------------------

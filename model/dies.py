@@ -15,7 +15,7 @@ and the buffer's gain is G = (1 + R_top / R_bottom)(1 + d_G), 16 units a side, d
 amplifier's own gain error. Test mode reads the 19 currents w_k I_u (1 + e_k) and R_tap at code
 16, and the trim code follows from model/trim.py. It cannot see R_L 32 / R_tap or G / 2.
 The output conductances and the buffer's low-code shortfall are taken as zero: the model bench
-reads under 0.5 nS for a 16-unit source at tt, and a shortfall of 3.3 mV at code 0 that is
+reads under 0.04 nS for every source at tt, and a shortfall of 3.3 mV at code 0 that is
 under 1 uV by code 16.
 """
 

@@ -144,12 +144,15 @@ def test_largest_difference_picks_either_sign_in_either_order():
 def test_model_bench_reads_each_source_twice_then_four_codes():
     from benches import model as bench
 
-    assert len(bench.READ_HOLDS_US) == 1 + 2 * 19 + len(bench.BUFFER_CODES)
+    assert len(bench.READ_HOLDS_US) == 2 + 2 * 19 + len(bench.BUFFER_CODES)
     text = bench.deck("header.spice", "cells.spice", 1.8)
-    # the quiet step, where the index stays through the sweep, selects no source
+    # the quiet step, where the index stays through the sweep, and the pin's move select no source
     for k in range(19):
-        assert f"abs(v(index) - {2 * k + 0.5}) < 1" in text
-        assert abs(bench.QUIET - (2 * k + 0.5)) >= 1
+        assert f"(abs(v(index) - {k}) < 0.5 || abs(v(index) - {20 + k}) < 0.5)" in text
+    assert bench.QUIET == -1 and bench.SECOND_PASS == 20
+    line = next(line for line in text.splitlines() if line.startswith("vitest "))
+    pin = [float(word) for word in line.split()[5::2]]
+    assert [value for previous, value in zip([None] + pin, pin) if value != previous] == [0.3, 0.0, 0.3]
     # s15 (bit 3) is on at codes 255 and 8 of the buffer readings, off at 64 and 0
     line = next(line for line in text.splitlines() if line.startswith("vread_en15 "))
     values = [float(word) for word in line.split()[5::2]]
