@@ -213,7 +213,8 @@ Yield
 -----
 
 Records too long for the sign-off use the model. ``make yield`` draws 1000 dies
-from spreads that block Monte Carlo runs measured (made at commit 76525f4), and
+from spreads that block Monte Carlo runs measured (``make yield`` at commit
+a2f13df), and
 gives the distributions of INL, DNL, offset and the gain error after trim.
 
 .. include:: yield.rst

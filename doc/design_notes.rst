@@ -431,8 +431,9 @@ Short holds at the load node miss the binary sources' tails
    0.6 µs (slow, sample 4: 0.378 LSB in the model, 0.384 in ``linearity``,
    0.418 in the model bench's 0.2 µs sweep). The sweep now holds each code
    0.5 µs, and the difference fell to 0.007 to 0.016 LSB over the fifteen
-   samples of the row (run E, worst at fast, sample 2; slow, sample 4 reads
-   0.376 LSB in the transistors). A run
+   samples of the row (run E, at commit bf82319; slow, sample 4 reads 0.376 LSB
+   in the transistors), and to 0.008 to 0.015 LSB once the test-pin readings
+   above were repaired (run G, at commit b18e326). A run
    took about 4 minutes either way, because the code changes and not the holds
    set the sweep's time.
 
@@ -612,4 +613,5 @@ than on its own, with all 8 cores busy: ``linearity`` 244 s on average over its
 30 runs, ``gain`` 361 s over 20, ``model`` 288 s over 15, ``startup`` 269 s,
 ``whole`` about 135 s, ``sequence`` 173 s and ``flow`` 136 s (first and last
 file of each run folder). The whole sign-off took 50 minutes there, over the
-30-minute aim, with 355 minutes of processor time.
+30-minute aim, with 355 minutes of processor time. The clean-clone run G
+(commit b18e326) took 41 minutes and 290 minutes of processor time.

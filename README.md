@@ -16,7 +16,7 @@ A reference amplifier forces the 0.6 V bench reference across a res_high_po ladd
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit bf82319 (run E). Every bench simulates the source array extracted from its layout, with capacitance, and every other block on its schematic netlist with estimated wire loads. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner (5 for `gain_mismatch`). Crossed corners are recorded apart, in [doc/crossed_corners.rst](doc/crossed_corners.rst).
+The figures below come from the clean-clone run of `.ci/run` at commit b18e326 (run G). Every bench simulates the source array extracted from its layout, with capacitance, and every other block on its schematic netlist with estimated wire loads. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner (5 for `gain_mismatch`). Crossed corners are recorded apart, in [doc/crossed_corners.rst](doc/crossed_corners.rst).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -33,7 +33,7 @@ The figures below come from the clean-clone run of `.ci/run` at commit bf82319 (
 | Supply current, worst code (`supply_current`) | ≤ 340 µA | 181 µA | tt |
 | Whole circuit through its logic, typical (`function_tt`) | ≤ 2 LSB | 0.078 LSB | tt |
 | Whole circuit through its logic (`function`) | ≤ 2 LSB | 0.091 LSB | slow |
-| Model INL against transistors, code by code (`model_inl`) | ≤ 0.2 LSB | 0.016 LSB | fast, sample 2 |
+| Model INL against transistors, code by code (`model_inl`) | ≤ 0.2 LSB | 0.015 LSB | fast, sample 4 |
 | Logic bench failures (`logic_bench`) | 0 | 0 | RTL |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | RTL |
 | Setup slack of the routed logic (`flow_setup_slack`) | ≥ 0 ns | 37.83 ns | slow and fast Liberty, 5 % derate |
@@ -54,7 +54,7 @@ The figures below come from the clean-clone run of `.ci/run` at commit bf82319 (
 | Test sequence through the logic's RTL, steps with the wrong source or `tref` (`test_sequence`, own) | 0 | 0 | tt |
 | Gate-line capacitance of the drawn array (`gate_load`, source_array) | ≤ 20 pF | 18.5 pF | slow |
 
-Both configurations ended SIGNOFF PASS in run E, and `signoff/pending` is empty. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should. The three planted faults of `signoff/krisetdac.toml` were caught in run E: the mirrored gate driver (`gate_crossing`), `test_step` taken as a level (`logic_bench`) and a load string one unit short (`function_tt`; the model's `load_ohm` moves from about 6000 Ω to 5714 Ω with it, as the design notes record). The yield over 1000 model dies is in [doc/yield.rst](doc/yield.rst), from `make yield` with its block Monte Carlo runs made at commit 76525f4: none falls outside a limit, and the worst gain error after trim is -0.485 %.
+Both configurations ended SIGNOFF PASS in run G, and `signoff/pending` is empty. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should. The three planted faults of `signoff/krisetdac.toml` were caught in run G: the mirrored gate driver (`gate_crossing`), `test_step` taken as a level (`logic_bench`) and a load string one unit short (`function_tt`; the model's `load_ohm` moves from about 6000 Ω to 5714 Ω with it, as the design notes record). The yield over 1000 model dies is in [doc/yield.rst](doc/yield.rst), from `make yield` at commit a2f13df: none falls outside a limit, and the worst gain error after trim is -0.485 %.
 
 ![Source array layout](doc/source_array.png)
 
@@ -76,7 +76,7 @@ make yield     # block Monte Carlo and 1000 model dies, outside CI (doc/yield.rs
 make datasheet # the datasheet's curves and doc/characteristics.rst from the last make check
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 50 minutes on 8 cores in a clean clone with an empty HOME (run E), against 29 minutes in run D before the model, logic, flow and test-sequence benches were added (a later clean-clone run of that design, at commit 0557116, took 42 minutes on a busier machine). The figures of the rows both runs share are the same. Run E used 355 minutes of processor time, of which the 30 `linearity` runs took about 122, the 20 `gain` runs 120 and the 15 `model` runs 72 (times read from the run folders). That is over the 30-minute aim and inside the 120-minute limit. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
+`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 41 minutes on 8 cores in a clean clone with an empty HOME (run G, 290 minutes of processor time), against 29 minutes in run D before the model, logic, flow and test-sequence benches were added (a later clean-clone run of that design, at commit 0557116, took 42 minutes on a busier machine). The figures of the rows that the two runs share are the same. In run E, at commit bf82319, the same sign-off took 50 minutes and 355 minutes of processor time, of which the 30 `linearity` runs took about 122, the 20 `gain` runs 120 and the 15 `model` runs 72 (times read from the run folders). That is over the 30-minute aim and inside the 120-minute limit. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
 
 ## Layout of the repository
 
