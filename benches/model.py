@@ -113,9 +113,8 @@ def sweep(spice, folder, vdd, temp):
 def parameters(high, low, load_v, out_v):
     unit, errors, conductances = dac.source_terms(high, low, PIN_HIGH, PIN_LOW)
     full_scale = BUFFER_CODES.index(dac.CODES - 1)
-    partial = dac.Parameters(unit, errors, conductances, 1.0, 1.0, 0.0, 0.0, 1.0)
-    currents = dac.source_currents(partial, load_v[full_scale])
-    load_ohms = dac.load_resistance(load_v[full_scale], currents)
+    at_full_scale = dac.currents(unit, errors, conductances, load_v[full_scale])
+    load_ohms = dac.load_resistance(load_v[full_scale], at_full_scale)
     gain, offset, floor, decay = dac.buffer_terms(load_v, out_v, BUFFER_CODES)
     return dac.Parameters(unit, errors, conductances, load_ohms, gain, offset, floor, decay)
 

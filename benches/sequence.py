@@ -20,7 +20,7 @@ from analysis.post import LSB_OUT, read_table  # noqa: E402
 LOGIC = ROOT / "build" / "logic" / "krisetdac_logic.vvp"
 SOURCES = len(trim.SOURCE_UNITS)
 REFERENCE_STEP = SOURCES
-REFERENCE_UNITS = 16
+REFERENCE_UNITS = trim.REFERENCE_UNITS
 TOLERANCE = 0.05
 TIMEOUT_S = 1500
 

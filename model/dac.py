@@ -60,10 +60,15 @@ class Parameters:
                 raise MeasureError(f"{name} is not a finite number")
 
 
+def currents(unit_amps, errors, conductances, load_v):
+    """I_k = w_k I_u (1 + e_k) - g_k v, every source."""
+    return WEIGHTS * unit_amps * (1 + np.asarray(errors)) - np.asarray(conductances) * load_v
+
+
 def source_currents(parameters, load_v):
     """I_k at a load-node voltage, every source."""
     p = parameters
-    return WEIGHTS * p.unit_amps * (1 + p.errors) - p.conductances * load_v
+    return currents(p.unit_amps, p.errors, p.conductances, load_v)
 
 
 def load_voltage(parameters, code):

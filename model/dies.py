@@ -26,16 +26,16 @@ from pathlib import Path
 import numpy as np
 
 from analysis.measure import MeasureError, best_fit, linearity
+from analysis.post import FIT_FIRST, FULL_SCALE, LSB_OUT
 
 from . import dac, trim
 
 DIES = 1000
 SEED = 1
-VREF = 0.6
-TARGET_SLOPE = VREF / dac.CODES
-FIT_FIRST = 16
+VREF = FULL_SCALE
+TARGET_SLOPE = LSB_OUT
 TEST_PIN = 0.3
-REFERENCE_UNITS = 16
+REFERENCE_UNITS = trim.REFERENCE_UNITS
 SOURCE_UNITS = sum(trim.SOURCE_UNITS)
 LADDER_UNITS = trim.LADDER_TO_LOAD
 LOAD_STRINGS = 5

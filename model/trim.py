@@ -14,6 +14,7 @@ CODES = 32
 LADDER_TO_LOAD = 32
 GAIN = 2.0
 SOURCE_UNITS = (16,) * 15 + (8, 4, 2, 1)
+REFERENCE_UNITS = 16
 
 
 def scale(code):

@@ -88,6 +88,15 @@ def test_source_terms_refuse_bad_readings():
         dac.source_terms(-good, good, 0.3, 0.0)
 
 
+def test_currents_follow_the_load_voltage():
+    errors = np.zeros(19)
+    errors[18] = 0.1
+    found = dac.currents(UNIT, errors, np.full(19, 1e-9), 0.3)
+    assert found[0] == pytest.approx(16 * UNIT - 0.3e-9)
+    assert found[18] == pytest.approx(1.1 * UNIT - 0.3e-9)
+    assert np.allclose(dac.source_currents(ideal(errors=errors, conductances=np.full(19, 1e-9)), 0.3), found)
+
+
 def test_load_resistance():
     assert dac.load_resistance(0.3, [25e-6, 25e-6]) == pytest.approx(6000)
     with pytest.raises(MeasureError):
