@@ -34,7 +34,7 @@ def test_dnl_sign_follows_the_step():
 
 
 def test_inl_of_a_bow_is_known():
-    # a parabola of 1 LSB peak against the chord leaves 0.5 LSB against the best fit, within 1 %
+    # a parabola of 1 LSB peak against the chord sits 2/3 LSB from the least-squares line at both ends
     x = CODES / 255
     levels = CODES + 4 * x * (1 - x)
     found = linearity(CODES, levels)
