@@ -79,7 +79,7 @@ datasheet: venv
 # run folder, and the benches in parallel.
 CROSSED := crossed/krisetdac.toml
 CROSSED_CORNERS := ss_hot ff_cold sf_cold sf_hot fs_cold fs_hot ss_low_res ff_high_res
-CROSSED_BLOCKS := bias_loop buffer_loop testmode trim_steps startup
+CROSSED_BLOCKS := bias_loop buffer_loop testmode trim_steps startup supply_rejection
 CROSSED_WHOLE := linearity gain settling
 CROSSED_WORST := ss_hot ff_cold
 

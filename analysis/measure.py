@@ -202,3 +202,22 @@ def overshoot_pct(signal, final=None):
     if target <= 0:
         raise MeasureError("the final value must be positive")
     return float(max(signal.max() - target, 0.0) / target * 100)
+
+
+def departure(time, signal, trigger, threshold):
+    """Largest distance of the signal from its level just before the trigger first moves by more than threshold.
+
+    Returns the distance and the time at which the trigger moved."""
+    time, signal, trigger = _vectors(time, signal, trigger)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if threshold <= 0:
+        raise MeasureError("the threshold must be positive")
+    moved = np.nonzero(np.abs(trigger - trigger[0]) > threshold)[0]
+    if not len(moved):
+        raise MeasureError("the trigger never moves")
+    first = moved[0]
+    if first == 0:
+        raise MeasureError("the trigger moves at the first sample")
+    level = signal[first - 1]
+    return float(np.max(np.abs(signal[first:] - level))), float(time[first])

@@ -230,7 +230,40 @@ def trim_steps(folder):
             "largest_step_pct": float(steps.max())}
 
 
-BENCHES = {"trim_steps": trim_steps, "linearity": linearity, "settling": settling, "buffer_loop": buffer_loop, "bias_loop": bias_loop,
+SUPPLY_STEP_V = 0.02
+SUPPLY_DIP_V = 0.05
+
+
+def supply_response(folder, name, step_v):
+    """Output and ladder top through a supply step of step_v and back: shifts from their first levels and the recovery."""
+    data = read_table(folder / f"{name}.txt", 6)
+    time, vout, supply, ladder = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    step = supply[np.argmax(np.abs(supply - supply[0]))] - supply[0]
+    if abs(abs(step) - step_v) > step_v / 10:
+        raise measure.MeasureError(f"the supply stepped by {step * 1e3:.3g} mV, not {step_v * 1e3:g} mV")
+    threshold = step_v / 10
+    shift, start = measure.departure(time, vout, supply, threshold)
+    ladder_shift, _ = measure.departure(time, ladder, supply, threshold)
+    away = np.abs(supply - supply[0]) > threshold
+    back = np.nonzero(away)[0][-1] + 1
+    if back == len(time):
+        raise measure.MeasureError("the supply did not come back before the end of the record")
+    level = vout[time < start][-1]
+    return {"vout_shift_mv": shift * 1e3, "ladder_shift_mv": ladder_shift * 1e3, "supply_step_mv": step * 1e3,
+            "recovery_us": measure.settling_time(time, vout, time[back], LSB_OUT / 2, final=level) * 1e6,
+            # to 0.1 uV, so that a full recovery reads 0
+            "vout_end_mv": round(abs(vout[-1] - level) * 1e3, 4)}
+
+
+def supply_step(folder):
+    return supply_response(folder, "supply_step", SUPPLY_STEP_V)
+
+
+def supply_dip(folder):
+    return supply_response(folder, "supply_dip", SUPPLY_DIP_V)
+
+
+BENCHES = {"trim_steps": trim_steps, "supply_step": supply_step, "supply_dip": supply_dip, "linearity": linearity, "settling": settling, "buffer_loop": buffer_loop, "bias_loop": bias_loop,
            "startup": startup, "testmode": testmode, "whole": whole}
 
 
