@@ -96,7 +96,7 @@ proc slot_track {row column} {
 # gate contact is on top and the cascode's at the bottom, where the vbp and vbc row
 # lines pick them up. The vdd line runs in metal2 over the unit's source, and the
 # cascode's drain comes up to metal2 for the output stub. The cell is wide enough
-# for the 20 output tracks in metal3 above it and two vdd shields, one each side of
+# for the 20 output tracks in metal3 above it and two vss shields, one each side of
 # the reference column's track. Unshielded, a switching neighbour coupled 125 fF
 # into the reference column and kicked the reference loop, whose slow recovery
 # left 0.17 LSB of DNL at the slow corner in a 0.6 us hold.
@@ -141,7 +141,7 @@ proc ntap {x0 y0 x1 y1} {
     rect viali [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
 }
 
-# slots of the tracks and buses: s0 to s18, a vdd shield, the reference column, a vdd shield
+# slots of the tracks and buses: s0 to s18, a shield, the reference column, a shield
 proc slot {track} {
     return [expr {$track < 19 ? $track : 20}]
 }
@@ -254,19 +254,21 @@ for {set track 0} {$track < 20} {incr track} {
     rect metal2 $left_edge [expr {$y - 0.15}] [expr {$array_width - 2.0}] [expr {$y + 0.15}]
 }
 
-# vdd shields on both sides of the reference column's track and bus
+# Shields on both sides of the reference column's track and bus, tied to vss
+#
+# Tied to vdd, the shields coupled 0.27 pF from the supply into the reference column.
+# The loop then moved every unit to cancel that current in the reference leg alone,
+# which limited the output's supply rejection to about 50 dB at 10 kHz. The shield bus
+# drops to the vss line under the array.
 for {set ring_column 1} {$ring_column <= $columns} {incr ring_column} {
     set x0 [expr {$ring_column * $cell_width}]
     foreach side {low high} {
         set x [expr {$x0 + [shield_x $side]}]
-        rect metal3 [expr {$x - 0.15}] [expr {[bus_y 18] - 0.2}] [expr {$x + 0.15}] $array_height
-        for {set ring_row 0} {$ring_row < $ring_rows} {incr ring_row} {
-            via2 $x [expr {$ring_row * $cell_height + $vdd_y}]
-        }
+        rect metal3 [expr {$x - 0.15}] [expr {$shield_bus_y - 0.2}] [expr {$x + 0.15}] $array_height
+        via2 $x $shield_bus_y
     }
 }
 rect metal2 -7.5 [expr {$shield_bus_y - 0.15}] [expr {$array_width - 2.0}] [expr {$shield_bus_y + 0.15}]
-rect metal3 -8.2 [expr {$shield_bus_y - 0.2}] -6.2 0
 via2 -7.2 $shield_bus_y
 
 # Supply and gate straps
@@ -340,6 +342,8 @@ set vss_y [expr {$switch_bottom - 0.6}]
 rect metal1 [expr {$switch_x - 0.23}] [expr {$vss_y - 0.16}] [expr {$switch_x + 0.23}] [expr {$switch_bottom + 0.295}]
 via1 $switch_x $vss_y
 rect metal2 $left_edge [expr {$vss_y - 0.15}] [expr {$switch_x + 0.16}] [expr {$vss_y + 0.15}]
+rect metal3 -7.4 [expr {$vss_y - 0.2}] -7.0 [expr {$shield_bus_y + 0.2}]
+via2 -7.2 $vss_y
 
 # N-well and its tap ring
 set ring_x0 -10.0
