@@ -1,4 +1,4 @@
-* krisetdac: the eleven leaf blocks joined
+* krisetdac: the twelve leaf blocks joined
 
 * Both feedback loops are brought out at their high-impedance inputs so that the
 * loop benches can insert a probe; krisetdac below closes them.
@@ -9,7 +9,8 @@
 
 * bias and reference loop
 xbias vdd vss ib_amp bias_core
-xreference vdd vss vref fb_amp vbp ib_amp reference_amp
+* always on until the enable input drives the power-down pins
+xreference vdd vss vref fb_amp vbp ib_amp vdd vss reference_amp
 xreplica vdd vss vbp ib_buf replica_bias
 xladder vdd vss ref fb_tap itest tref trim0 trim1 trim2 trim3 trim4 trim_ladder
 
@@ -17,8 +18,9 @@ xladder vdd vss ref fb_tap itest tref trim0 trim1 trim2 trim3 trim4 trim_ladder
 xready vdd vss vref fb_tap vbp ib_amp asleep ready ready_detector
 
 * current sources and steering
-* the cascode gates sit at vss, which keeps unit and cascode saturated at every corner
-xarray vdd vss vbp vss ref s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 source_array
+* the cascode gates sit at vss for DC, which keeps unit and cascode saturated at every corner
+xcascode vdd vss vbc asleep cascode_bias
+xarray vdd vss vbp vbc ref s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 source_array
 xsteer0 vdd vss s0 load itest en0 tst0 ready steering units=16
 xsteer1 vdd vss s1 load itest en1 tst1 ready steering units=16
 xsteer2 vdd vss s2 load itest en2 tst2 ready steering units=16

@@ -1,14 +1,27 @@
-* reference amplifier, two-stage Miller, drives the array gates
-.subckt reference_amp vdd vss vref fb vbp ib_amp
+* reference amplifier, folded cascode and pfet output stage, drives the array gates
+.subckt reference_amp vdd vss vref fb vbp ib_amp enabled disabled
 
-* bias mirror from the core
+* vbp must follow vdd above the loop's crossover, because every unit's source sits on vdd.
+* The output pfet and the first stage's mirror both hang from vdd, so above the local
+* bandwidth the output stage behaves as a diode from vdd and the array's gate capacitance,
+* which is mostly to vdd, carries vbp with the supply.
+
+* bias mirror from the core, 1 uA a unit
 xpb ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* tail, 0.3 V left at slow
 xpt tail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpn vbn ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo vbo ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpc vbnc ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink and cascode references
+xnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xno vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak, so the folding nodes sit about 0.35 V up and the sinks stay saturated
+xnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lvt pair, well tied to the tail
-* The 195 kohm source resistors cut the pair's gm to about a third, so Cc stays at 5.4 pF
-* while the 1 uA tail still slews vbp down in a few us at start-up.
+* The 195 kohm source resistors cut the pair's gm to about a third, so Cc stays small
+* while the 1 uA tail still slews vbp in a few us at start-up.
 * four w 0.69 pieces a side
 xrs1a tail s1a vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xrs1b s1a s1b vss sky130_fd_pr__res_high_po w=0.69 l=102.54
@@ -18,30 +31,42 @@ xrs2a tail s2a vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xrs2b s2a s2b vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xrs2c s2b s2c vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xrs2d s2c s2 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xm1 d1 vref s1 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2 out1 fb s2 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm1 fold_ref vref s1 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2 fold_fb fb s2 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* first-stage load
-xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 out1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* folding sinks, 1 uA each, long for offset
+xsink_ref fold_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_fb fold_fb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcas_ref mirror vbnc fold_ref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcas_fb stage1 vbnc fold_fb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output stage, 24 uA, 48 times the load mirror so out1 sits at one Vgs
-* xm5 stays saturated at vbp = 0.33 V (sf, 1.62 V, -40 C) at the same current density as
-* the load mirror, and sinks far more than 24 uA at start-up. Three times the first
-* design's 8 uA: its gm sets the pole at vbp against the drawn array's 18.5 pF, and with
-* that pole higher the crossover can rise (see Cc).
-xm5 vbp out1 vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 ad=27.84 as=27.84 pd=192.6 ps=192.6
-xm6 vbp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=4 ad=55.68 as=55.68 pd=385.2 ps=385.2
+* mirror load, lvt at the output pfet's Vsg so that both sides see the same Vsd
+xmir_ref mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmir_fb stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Miller capacitor, 5.4 pF, and nulling resistor, 23 kohm
-* The resistor puts the zero low enough to win back the phase that the ladder's 0.5 pF
-* of poly costs near crossover. While the supply ramps, vbp follows it and Cc draws
-* Cc dvdd/dt from out1, which the pair gives only with the tap high by that current over
-* its Gm: the ladder runs high by the ramp rate over the loop's crossover, 1.27 % at a
-* 2 V/ms ramp with 8 pF and the 8 uA output stage (ff, 1.98 V, 105 C, high resistors,
-* crossover 0.22 MHz). 5.4 pF with the 24 uA stage gives 0.33 MHz there, 0.87 %, and
-* keeps 63 deg or more at every crossed corner (bias_loop).
-xcc cc vbp sky130_fd_pr__cap_mim_m3_1 w=51.96 l=51.96
-xrz out1 cc vss sky130_fd_pr__res_high_po w=0.69 l=47.72
+* output stage, 48 uA
+* The pfet runs in weak inversion for its gm, which holds vbp to vdd against the sink and
+* the array's coupling to vss above the loop's crossover.
+xout vbp stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=16 ad=55.68 as=62.64 pd=388.64 ps=437.22
+xout_sink vbp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=192.6 ps=192.6
+
+* sink gate filter, 49 kohm and 10 pF
+* The sink's gate is held still against vbp, which reaches it through the sink's own Cgd,
+* and against the bias core's supply dependence. Either moves the sink's 48 uA, which the
+* output pfet can only take up with vbp off its place. A longer time constant filters
+* better at 1 MHz but leaves a slow tail on the ladder at start-up.
+xsf vbo sink_gate vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsfc sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+
+* Miller capacitor, 7 pF, and nulling resistor, 23 kohm
+xcc cc vbp sky130_fd_pr__cap_mim_m3_1 w=59.16 l=59.16
+xrz stage1 cc vss sky130_fd_pr__res_high_po w=0.69 l=47.72
+
+* power-down
+xoff_bias ib_amp enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_stage1 stage1 enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbp vbp enabled vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_vbn vbn disabled vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_sink sink_gate disabled vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends reference_amp
