@@ -14,10 +14,13 @@ xpo vbo ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58
 xpc vbnc ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink and cascode references
-xnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xno vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak, so the folding nodes sit about 0.35 V up and the sinks stay saturated
-xnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Two L 10 halves: a single W 0.42, L 20 nfet left the start-up transient singular at
+* its first time point at the slow corner.
+xnca vbnc vbnc nc vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xncb nc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lvt pair, well tied to the tail
 * The 195 kohm source resistors cut the pair's gm to about a third, so Cc stays small
@@ -35,8 +38,8 @@ xm1 fold_ref vref s1 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 p
 xm2 fold_fb fb s2 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * folding sinks, 1 uA each, long for offset
-xsink_ref fold_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink_fb fold_fb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_ref fold_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_fb fold_fb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcas_ref mirror vbnc fold_ref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcas_fb stage1 vbnc fold_fb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
