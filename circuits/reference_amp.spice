@@ -51,7 +51,7 @@ xmir_fb stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.
 * The pfet runs in weak inversion for its gm, which holds vbp to vdd against the sink and
 * the array's coupling to vss above the loop's crossover.
 xout vbp stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=16 ad=55.68 as=62.64 pd=388.64 ps=437.22
-xout_sink vbp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=192.6 ps=192.6
+xout_sink vbp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * sink gate filter, 49 kohm and 10 pF
 * The sink's gate is held still against vbp, which reaches it through the sink's own Cgd,
@@ -61,8 +61,11 @@ xout_sink vbp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=96 l=8 ad=27.84 as=27.
 xsf vbo sink_gate vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsfc sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
-* Miller capacitor, 7 pF, and nulling resistor, 23 kohm
-xcc cc vbp sky130_fd_pr__cap_mim_m3_1 w=59.16 l=59.16
+* Miller capacitor, 5.4 pF, and nulling resistor, 23 kohm
+* A larger capacitor buys supply rejection near 1 MHz but slows the loop at the test
+* reading's reference step, where the ladder runs at half current: with 6 pF that step
+* is still 4e-5 off after 4.5 us of its 5 us hold.
+xcc cc vbp sky130_fd_pr__cap_mim_m3_1 w=51.96 l=51.96
 xrz stage1 cc vss sky130_fd_pr__res_high_po w=0.69 l=47.72
 
 * power-down
