@@ -33,8 +33,10 @@ xwmb lowb wdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 
 * headroom on vbp
 * A cell at vss against three alike at vbp: pinned falls once the one at vss carries more
-* than the three together, with vbp above 0.28 V at slow. At power-up the amplifier holds
-* vbp at vss, so it cannot.
+* than the three together, with vbp above 0.28 V at slow. The array's gates carry vbp up
+* with the supply at power-up, so this check does not hold the start-up back (the window
+* on the tap does). It catches the amplifier holding vbp at vss because the units cannot
+* carry the ladder's current, as at a supply too low to regulate.
 xhf hd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhd hd hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhm pinned hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
