@@ -51,10 +51,11 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 vref vref_pin 0 {{vref}}
 rref vref_pin vref 100
+renable enable vdd 1k
 xdut vdd vss vref vout itest {TRIMS}
 + {ENABLES}
 + {TESTS}
-+ tref krisetdac
++ tref enable krisetdac
 cload vout 0 20p
 xtrim {TRIMS} trim_code code={{trim}}
 btemperature temperature 0 v = temper

@@ -176,10 +176,11 @@ aoutputs [{bridged}] [{driven}] from_logic
 xtrim trim0 trim1 trim2 trim3 trim4 trim_code code={READ_CODE}
 vitest itest 0 pwl 0 {TEST_PIN} {low_at:.6g}n {TEST_PIN} {low_at + 20:.6g}n 0
 
+renable enable vdd 1k
 xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 + {" ".join(f"en{k}" for k in range(SOURCES))}
 + {" ".join(f"tst{k}" for k in range(SOURCES))}
-+ tref krisetdac
++ tref enable krisetdac
 cload vout 0 20p
 
 .control

@@ -77,10 +77,11 @@ rtref q_tref tref 1k
 xtrim trim0 trim1 trim2 trim3 trim4 trim_code code=16
 vitest itest 0 0.3
 
+renable enable vdd 1k
 xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18
 + tst0 tst1 tst2 tst3 tst4 tst5 tst6 tst7 tst8 tst9 tst10 tst11 tst12 tst13 tst14 tst15 tst16 tst17 tst18
-+ tref krisetdac
++ tref enable krisetdac
 cload vout 0 20p
 
 .control

@@ -1,20 +1,23 @@
-* krisetdac: the eleven leaf blocks joined
+* krisetdac: the twelve leaf blocks joined
 
 * Both feedback loops are brought out at their high-impedance inputs so that the
 * loop benches can insert a probe; krisetdac below closes them.
 .subckt krisetdac_open vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18
 + tst0 tst1 tst2 tst3 tst4 tst5 tst6 tst7 tst8 tst9 tst10 tst11 tst12 tst13 tst14 tst15 tst16 tst17 tst18
-+ tref fb_tap fb_amp fb_div fb_buf
++ tref enable fb_tap fb_amp fb_div fb_buf
+
+* power-down
+xenable vdd vss enable enabled disabled enable_input
 
 * bias and reference loop
-xbias vdd vss ib_amp bias_core
-xreference vdd vss vref fb_amp vbp ib_amp reference_amp
+xbias vdd vss ib_amp enabled disabled bias_core
+xreference vdd vss vref fb_amp vbp ib_amp enabled disabled reference_amp
 xreplica vdd vss vbp ib_buf replica_bias
 xladder vdd vss ref fb_tap itest tref trim0 trim1 trim2 trim3 trim4 trim_ladder
 
 * power-up hold: every source stays at the dump until the loop has settled
-xready vdd vss vref fb_tap vbp ib_amp asleep ready ready_detector
+xready vdd vss vref fb_tap vbp ib_amp asleep ready enabled disabled ready_detector
 
 * current sources and steering
 * the cascode gates sit at vss, which keeps unit and cascode saturated at every corner
@@ -60,6 +63,9 @@ cw_fb_tap fb_tap vss 6f
 cw_fb_amp fb_amp vss 6f
 * ready: detector to the 19 steering cells along the array edge, 300 um of met1
 cw_ready ready vss 60f
+* enabled, disabled: enable input to the bias core, the amplifier and the detector, 200 um of met1 each
+cw_enabled enabled vss 15f
+cw_disabled disabled vss 15f
 * ib_amp, ib_buf: bias lines, 200 um of met1 each
 cw_ib_amp ib_amp vss 15f
 cw_ib_buf ib_buf vss 15f
@@ -72,9 +78,9 @@ cw_fb_buf fb_buf vss 4f
 .subckt krisetdac vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18
 + tst0 tst1 tst2 tst3 tst4 tst5 tst6 tst7 tst8 tst9 tst10 tst11 tst12 tst13 tst14 tst15 tst16 tst17 tst18
-+ tref
++ tref enable
 xcore vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18
 + tst0 tst1 tst2 tst3 tst4 tst5 tst6 tst7 tst8 tst9 tst10 tst11 tst12 tst13 tst14 tst15 tst16 tst17 tst18
-+ tref fb fb fb_out fb_out krisetdac_open
++ tref enable fb fb fb_out fb_out krisetdac_open
 .ends krisetdac

@@ -12,9 +12,11 @@ xrdn held ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * 0.1 pF, so the clamp's gate rides up with the supply before the inverter can drive it
 xrdc vdd held sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* buffer supply switch, a 3 mV drop at tt
-xsw vdd_buf asleep vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-* drains the switch's leakage, several uA at fast
+* buffer supply switch, a 2.9 mV drop at tt
+* L 0.3 and not the minimum: at L 0.15 a switch of the same drop leaks 9.1 uA at fast,
+* and at L 0.3 it leaks 65 pA.
+xsw vdd_buf asleep vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.3 nf=10 ad=29 as=34.8 pd=205.8 ps=247
+* drains what leakage there is
 xsd vdd_buf asleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output clamp, 50 ohm against 20 pF
@@ -23,8 +25,12 @@ xclamp vout held vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35
 * feedback bias until ready
 * About 3 uA flows into the divider tap through 220 kohm and a diode, so the powered
 * buffer drives its output low along with the clamp and never winds up against it.
+* The string hangs from an inverter on the buffer's own supply, so it draws nothing
+* while the buffer is unpowered, which includes power-down.
+xfp feed ready vdd_buf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfn feed ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * four w 0.69 pieces
-xir1 held ir1 vss sky130_fd_pr__res_high_po w=0.69 l=115.53
+xir1 feed ir1 vss sky130_fd_pr__res_high_po w=0.69 l=115.53
 xir2 ir1 ir2 vss sky130_fd_pr__res_high_po w=0.69 l=115.53
 xir3 ir2 ir3 vss sky130_fd_pr__res_high_po w=0.69 l=115.53
 xir4 ir3 idrop vss sky130_fd_pr__res_high_po w=0.69 l=115.53

@@ -1,10 +1,11 @@
 * power-up ready detector on the reference loop
-.subckt ready_detector vdd vss vref fb vbp ib_amp asleep ready
+.subckt ready_detector vdd vss vref fb vbp ib_amp asleep ready enabled disabled
 
 * We call the loop settled once three things hold together: the Kelvin tap is within a wide
 * window around vref, vbp has lifted clear of vss, so the amplifier is regulating and not
-* pinned at its rail, and the supply has passed 1.53 V. A timer then runs down from vdd:
-* asleep falls at about 3 us, which powers the output buffer, and ready rises at about 6 us.
+* pinned at its rail, and the supply has passed 5/2 of vref. A timer then runs down from
+* vdd: asleep falls at about 3 us, which powers the output buffer, and ready rises at about
+* 6 us. Power-down and a supply that falls back 20 mV under that trip pull the timer up again.
 
 * bias, mirrored from the amplifier's diode on ib_amp
 * Each ratio is built from one unit, because a narrow pfet carries far more than its share
@@ -35,7 +36,7 @@ xwmb lowb wdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * A cell at vss against three alike at vbp: pinned falls once the one at vss carries more
 * than the three together, with vbp above 0.28 V at slow. At power-up the amplifier holds
 * vbp at vss, so it cannot.
-xhf hd vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhf hd disabled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhd hd hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhm pinned hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhv pinned vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
@@ -43,10 +44,10 @@ xhv pinned vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 p
 * supply level
 * At fs, 1.62 V, -40 C the loop has too little headroom to regulate below about 1.45 V of
 * a slow ramp: the tap wanders through the window while vbp is already clear of vss, and
-* the ladder settles only near 1.45 V. So the supply must also have passed 1.53 V, 90 mV
-* under the lowest supply: vref against 9/23 of vdd, from 23 alike w 0.69 pieces of
-* about 49 kohm (1.1 Mohm, 1.4 uA at 1.62 V). The pair's and mirrors' offsets, about 2 mV sigma, move the
-* trip by 5 mV sigma.
+* the ladder settles only near 1.45 V. So the supply must also have passed 5/2 of vref
+* (1.50 V at 0.6 V), from 25 alike w 0.69 pieces of about 49 kohm (1.2 Mohm, 1.3 uA at
+* 1.62 V). Once it has, a fifth of a piece joins the bottom and the trip falls 20 mV, so a
+* brown-out re-arms the timer near 1.48 V while the bias still holds.
 xsr1 vdd sd1 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr2 sd1 sd2 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr3 sd2 sd3 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
@@ -60,47 +61,86 @@ xsr10 sd9 sd10 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr11 sd10 sd11 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr12 sd11 sd12 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr13 sd12 sd13 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr14 sd13 vsup vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr15 vsup sd15 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr16 sd15 sd16 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr14 sd13 sd14 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr15 sd14 vsup vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr16 vsup sd16 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr17 sd16 sd17 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr18 sd17 sd18 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr19 sd18 sd19 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr20 sd19 sd20 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr21 sd20 sd21 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xsr22 sd21 sd22 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr23 sd22 vss vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr23 sd22 sd23 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr24 sd23 sd24 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsr25 sd24 sdlow vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xsrh sdlow sdhys vss sky130_fd_pr__res_high_po w=0.69 l=23.28
+xsh sdlow supply_low sdhys vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* off in power-down, so that the divider draws nothing
+xse sdhys enabled vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pair on two units, its vref side mirrored against one: lowc falls once the vref side
-* carries more than half the tail, that is once 9/23 of vdd is above vref
-xbs stail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xbrc lowc ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsa sdn vsup stail stail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsb sdr vref stail stail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsdn sdn sdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdr sdr sdr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsmr lowc sdr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* carries more than half the tail, that is once the tap is above vref
+* Large devices for a small offset: 40 um x 4 um for the pair, 4 um x 16 um for the nfet
+* mirror, which set most of it. The trip moves 2.5 times the offset at the pair.
+xbs1 stail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbs2 stail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbrc lowc ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsa sdn vsup stail stail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsb sdr vref stail stail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsdn sdn sdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdr sdr sdr vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsmr lowc sdr vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* held high in power-down, where nothing else drives it
+xsq lowc enabled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* supply_low, high unless lowc is low and the bias is alive
+* An unbiased comparator must read as a low supply, so that a brown-out which takes the
+* bias with it still re-arms the timer. Two long pfets pull supply_low up with about
+* 0.3 uA, and it falls only while eight timer units pull harder. Below about 1.1 V at
+* slow those pfets are off too, so a capacitor to vdd carries supply_low with the supply.
+xsin lowc_n lowc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsip lowc_n lowc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw1 supply_low vss swm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw2 swm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslp supply_low lowc_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsln supply_low lowc_n slm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xslb slm tbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.1 pF
+xslc vdd supply_low sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsop supply_ok supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xson supply_ok supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * all four at once
 xgp1 g1 lowa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 xgp2 g2 lowb g1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
-xgp4 g3 lowc g2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xgp4 g3 supply_low g2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 xgp3 settled pinned g3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 xgn1 settled lowa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgn2 settled lowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn4 settled lowc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn4 settled supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgn3 settled pinned vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * timer, held at vdd until settled
 * The capacitor to vdd carries the timer up with the supply ramp, and it runs down on one
-* unit while settled. Nothing pulls it back up, so a lapse after ready never drops the
-* output. A keeper that did so made ngspice's DC solution fall back to a transient
-* operating point in some mismatch samples.
+* unit while settled. A lapse of the loop after ready never pulls it back up, so it never
+* drops the output. A keeper that did so made ngspice's DC solution fall back to a
+* transient operating point in some mismatch samples. Only power-down and a low supply
+* re-arm it, and neither depends on the loop.
 * 0.8 pF, about 6 us to ready at tt
 xct vdd timer sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xtdp tbias ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtdd tbias tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtdm tsink tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtds timer settled tsink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* re-arm, L 0.5 so that the off devices leak nothing against the one-unit sink at fast
+* A low supply re-arms through a capacitor: the falling edge of supply_ok holds the pfet on
+* for about 0.3 us, ample for 0.8 pF, and at DC the pfet is always off. Driven directly,
+* it made ngspice's DC solution fail on the way through gmin stepping at code 128.
+xtre timer enabled vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrs timer rearm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.1 pF
+xtrc supply_ok rearm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xtrp rearm vss trm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrq trm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * asleep, from a high threshold on the timer
 * The weak nfet puts the trip just under vdd less a pfet threshold, about 2 us ahead of

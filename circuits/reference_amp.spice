@@ -1,5 +1,5 @@
 * reference amplifier, two-stage Miller, drives the array gates
-.subckt reference_amp vdd vss vref fb vbp ib_amp
+.subckt reference_amp vdd vss vref fb vbp ib_amp enabled disabled
 
 * bias mirror from the core
 xpb ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -43,5 +43,10 @@ xm6 vbp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=4 ad=55.68 as=55.68 pd=38
 * keeps 63 deg or more at every crossed corner (bias_loop).
 xcc cc vbp sky130_fd_pr__cap_mim_m3_1 w=51.96 l=51.96
 xrz out1 cc vss sky130_fd_pr__res_high_po w=0.69 l=47.72
+
+* power-down, vbp to vdd and the output stage off
+* The tail is off already, because the bias core takes ib_amp to vdd.
+xov vbp enabled vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoo out1 disabled vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends reference_amp

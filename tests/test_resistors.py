@@ -30,7 +30,7 @@ def string(pieces, top, bottom):
 
 
 @pytest.mark.parametrize("block", ["load_resistor", "buffer_feedback", "trim_ladder", "reference_amp", "bias_core", "buffer_amp",
-                                   "ready_detector", "output_hold"])
+                                   "ready_detector", "output_hold", "enable_input"])
 def test_every_poly_resistor_has_a_kit_width(block):
     assert {width for _, _, width, _ in resistors(block)} <= KIT_WIDTHS
 
