@@ -151,13 +151,36 @@ RAMPS_S = {"fast": 1e-6, "slow": 1e-3}
 # the ladder counts as settled once it has held its 1 % band this long, so that the small
 # kick it takes when the sources are released to the load is not read as unsettled
 LADDER_DWELL_S = 2e-6
+# the code that the power-up, wake-up and brown-out benches hold, and how far from it an
+# output may end before it counts as not come up (the untrimmed gain spreads about 3 %)
+HELD_CODE = 128
+CODE_TOLERANCE = 0.05
+
+
+def code_error_pct(vout, vref, what):
+    """Settled output against vref * 128 / 256, in percent; an output further off than the tolerance has not come up."""
+    target = vref * HELD_CODE / CODES
+    if target <= 0:
+        raise measure.MeasureError(f"the reference is {vref:g} V {what}")
+    error = (vout / target - 1) * 100
+    if not abs(error) <= CODE_TOLERANCE * 100:
+        raise measure.MeasureError(f"the output ends at {vout * 1e3:.2f} mV {what}, not near its code ({target * 1e3:.2f} mV)")
+    return error
+
+
+def ladder_settled_at(time, ladder, since):
+    """When the ladder has held its 1 % band for the dwell, counting from since."""
+    window = time >= since
+    if window.sum() < 2 or ladder[-1] <= 0:
+        raise measure.MeasureError("the reference never came up")
+    return measure.settled_at(time[window], ladder[window], STARTUP_BAND * ladder[-1], LADDER_DWELL_S)
 
 
 def startup(folder):
     figures = {}
     for name, ramp in RAMPS_S.items():
-        data = read_table(folder / f"startup_{name}.txt", 8)
-        time, ladder, vout, ready = data[:, 0], data[:, 1], data[:, 5], data[:, 7]
+        data = read_table(folder / f"startup_{name}.txt", 10)
+        time, ladder, vout, ready, vref = data[:, 0], data[:, 1], data[:, 5], data[:, 7], data[:, 9]
         final = ladder[-1]
         if final <= 0:
             raise measure.MeasureError(f"the reference never came up after the {name} ramp")
@@ -171,9 +194,113 @@ def startup(folder):
         if ready[-1] <= 0 or not np.any(ready < ready[-1] / 2):
             raise measure.MeasureError(f"ready never rose after the {name} ramp")
         figures[f"{name}_ready_us"] = time[np.nonzero(ready < ready[-1] / 2)[0][-1] + 1] * 1e6
+        figures[f"{name}_code_error_pct"] = code_error_pct(vout[-1], vref[-1], f"after the {name} ramp")
     figures["time_us"] = max(figures["fast_us"], figures["slow_us"])
     figures["vout_early_mv"] = max(figures["fast_early_mv"], figures["slow_early_mv"])
     figures["vout_peak_pct"] = max(figures["fast_peak_pct"], figures["slow_peak_pct"])
+    return figures
+
+
+def edges(time, signal, level):
+    """Times at which a signal crosses level upward and downward, interpolated."""
+    above = signal > level
+    turns = np.nonzero(np.diff(above.astype(int)))[0]
+    rising, falling = [], []
+    for index in turns:
+        share = (level - signal[index]) / (signal[index + 1] - signal[index])
+        when = time[index] + share * (time[index + 1] - time[index])
+        (rising if above[index + 1] else falling).append(float(when))
+    return rising, falling
+
+
+def wakeup(folder):
+    data = read_table(folder / "wakeup.txt", 10)
+    time, ladder, vout, enable, ready, vref = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time must rise")
+    rising, falling = edges(time, enable, enable.max() / 2)
+    if not rising or enable[0] > enable.max() / 2:
+        raise measure.MeasureError("enable never rose from low")
+    wake = rising[0]
+    pulses = [(fall, next((rise for rise in rising if rise > fall), None)) for fall in falling if fall > wake]
+    if not pulses or any(rise is None for _, rise in pulses):
+        raise measure.MeasureError("the record holds no whole low pulse on enable after the wake-up")
+
+    # the wake-up, up to the first pulse
+    first = time < pulses[0][0]
+    final = vout[first][-1]
+    figures = {"time_us": measure.settling_time(time[first], vout[first], wake, SETTLE_BAND, final) * 1e6,
+               "code_error_pct": code_error_pct(final, vref[first][-1], "after enable rose")}
+    settled = ladder_settled_at(time[first], ladder[first], wake)
+    figures["ladder_us"] = (settled - wake) * 1e6
+    figures["vout_early_mv"] = measure.largest_before(time, vout, settled) * 1e3
+    up = np.nonzero(first & (time > wake) & (ready > ready[first].max() / 2))[0]
+    if not len(up):
+        raise measure.MeasureError("ready never rose after enable")
+    figures["ready_us"] = (time[up[0]] - wake) * 1e6
+
+    # Each low pulse must either leave the output where it was or take it all the way down
+    # and start again. One that moves it part way has left the hold half re-armed.
+    late = time >= wake
+    figures["vout_peak_pct"] = round(measure.overshoot_pct(vout[late], final), 4)
+    half = 0
+    ends = [fall for fall, _ in pulses[1:]] + [np.inf]
+    for number, ((fall, rise), end) in enumerate(zip(pulses, ends), 1):
+        after = (time >= fall) & (time < end)
+        figures[f"pulse{number}_us"] = (rise - fall) * 1e6
+        figures[f"pulse{number}_recovered_us"] = measure.settling_time(time[after], vout[after], rise, SETTLE_BAND, final) * 1e6
+        until = after & (time <= rise + figures[f"pulse{number}_recovered_us"] * 1e-6)
+        lowest = vout[until].min()
+        figures[f"pulse{number}_dip_mv"] = (final - lowest) * 1e3
+        if final - lowest > SETTLE_BAND and lowest > LSB_OUT:
+            half += 1
+    figures["half_rearmed"] = float(half)
+    return figures
+
+
+BROWNOUT_MARGIN_V = 0.01
+# the clamp counts as having taken the output down once it is within a tenth of an LSB of 0 V
+CLAMPED_V = LSB_OUT / 10
+
+
+def brownout(folder):
+    data = read_table(folder / "brownout.txt", 10)
+    time, supply, ladder, vout, ready, vref = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time must rise")
+    top = supply[0]
+    low = np.nonzero(supply < top - BROWNOUT_MARGIN_V)[0]
+    if not len(low) or low[-1] == len(time) - 1:
+        raise measure.MeasureError("the supply never dipped and came back")
+    dip, back = time[low[0]], time[low[-1] + 1]
+    figures = {"bottom_v": float(supply.min())}
+
+    # re-arm: ready falls while the supply is still on its way down
+    gone = np.nonzero((time >= dip) & (ready < supply / 2))[0]
+    if not len(gone) or time[gone[0]] > back:
+        raise measure.MeasureError("the hold never re-armed during the dip")
+    rearm = time[gone[0]]
+    figures["rearm_us"] = (rearm - dip) * 1e6
+    figures["rearm_v"] = float(np.interp(rearm, time, supply))
+    clamped = np.nonzero((time >= rearm) & (time <= back) & (np.abs(vout) <= CLAMPED_V))[0]
+    if not len(clamped):
+        raise measure.MeasureError("the output was never taken down during the dip")
+    held = time[clamped[0]]
+    figures["clamp_ns"] = (held - rearm) * 1e9
+
+    # from the clamp until the ladder has settled after the supply returns
+    settled = ladder_settled_at(time, ladder, back)
+    figures["ladder_us"] = (settled - back) * 1e6
+    window = (time >= held) & (time <= settled)
+    figures["vout_early_mv"] = float(np.max(np.abs(vout[window]))) * 1e3
+    up = np.nonzero((time > back) & (ready > supply / 2))[0]
+    if not len(up):
+        raise measure.MeasureError("ready never rose after the supply returned")
+    figures["ready_us"] = (time[up[0]] - back) * 1e6
+    final = vout[-1]
+    figures["code_error_pct"] = code_error_pct(final, vref[-1], "after the brown-out")
+    figures["time_us"] = measure.settling_time(time, vout, back, SETTLE_BAND) * 1e6
+    figures["vout_peak_pct"] = round(measure.overshoot_pct(vout, final), 4)
     return figures
 
 
@@ -231,7 +358,7 @@ def trim_steps(folder):
 
 
 BENCHES = {"trim_steps": trim_steps, "linearity": linearity, "settling": settling, "buffer_loop": buffer_loop, "bias_loop": bias_loop,
-           "startup": startup, "testmode": testmode, "whole": whole}
+           "startup": startup, "wakeup": wakeup, "brownout": brownout, "testmode": testmode, "whole": whole}
 
 
 def main(argv):
