@@ -45,50 +45,53 @@ xhv pinned vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 p
 * At fs, 1.62 V, -40 C the loop has too little headroom to regulate below about 1.45 V of
 * a slow ramp: the tap wanders through the window while vbp is already clear of vss, and
 * the ladder settles only near 1.45 V. So the supply must also have passed 5/2 of vref
-* (1.50 V at 0.6 V), from 25 alike w 0.69 pieces of about 49 kohm (1.2 Mohm, 1.3 uA at
-* 1.62 V). Once it has, a fifth of a piece joins the bottom and the trip falls 20 mV, so a
-* brown-out re-arms the timer near 1.48 V while the bias still holds.
-xsr1 vdd sd1 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr2 sd1 sd2 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr3 sd2 sd3 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr4 sd3 sd4 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr5 sd4 sd5 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr6 sd5 sd6 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr7 sd6 sd7 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr8 sd7 sd8 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr9 sd8 sd9 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr10 sd9 sd10 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr11 sd10 sd11 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr12 sd11 sd12 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr13 sd12 sd13 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr14 sd13 sd14 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr15 sd14 vsup vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr16 vsup sd16 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr17 sd16 sd17 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr18 sd17 sd18 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr19 sd18 sd19 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr20 sd19 sd20 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr21 sd20 sd21 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr22 sd21 sd22 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr23 sd22 sd23 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr24 sd23 sd24 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsr25 sd24 sdlow vss sky130_fd_pr__res_high_po w=0.69 l=102.54
-xsrh sdlow sdhys vss sky130_fd_pr__res_high_po w=0.69 l=23.28
+* (1.50 V at 0.6 V), from 25 alike w 0.69 pieces of about 12 kohm (5.3 uA at 1.62 V, low
+* enough in impedance to follow a falling supply). Once it has, a short piece joins the
+* bottom and the trip falls 20 mV, so a supply that falls back is seen near 1.48 V, well
+* before the bias core stops at about 1.41 V.
+xsr1 vdd sd1 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr2 sd1 sd2 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr3 sd2 sd3 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr4 sd3 sd4 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr5 sd4 sd5 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr6 sd5 sd6 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr7 sd6 sd7 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr8 sd7 sd8 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr9 sd8 sd9 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr10 sd9 sd10 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr11 sd10 sd11 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr12 sd11 sd12 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr13 sd12 sd13 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr14 sd13 sd14 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr15 sd14 vsup vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr16 vsup sd16 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr17 sd16 sd17 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr18 sd17 sd18 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr19 sd18 sd19 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr20 sd19 sd20 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr21 sd20 sd21 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr22 sd21 sd22 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr23 sd22 sd23 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr24 sd23 sd24 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsr25 sd24 sdlow vss sky130_fd_pr__res_high_po w=0.69 l=25.64
+xsrh sdlow sdhys vss sky130_fd_pr__res_high_po w=0.69 l=5.82
 xsh sdlow supply_low sdhys vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * off in power-down, so that the divider draws nothing
 xse sdhys enabled vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pair on two units, its vref side mirrored against one: lowc falls once the vref side
 * carries more than half the tail, that is once the tap is above vref
-* Large devices for a small offset: 40 um x 4 um for the pair, 4 um x 16 um for the nfet
-* mirror, which set most of it. The trip moves 2.5 times the offset at the pair.
-xbs1 stail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbs2 stail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbrc lowc ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsa sdn vsup stail stail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsb sdr vref stail stail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsdn sdn sdn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsdr sdr sdr vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsmr lowc sdr vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pair and the nfet mirror set most of the offset, so both are large, and the trip
+* moves 2.5 times the offset at the pair: 10 mV sigma at slow over 40 samples. A mirror of
+* 4 um x 16 um halved that but lagged a supply falling at 0.12 V/us by 0.5 us, and the
+* brown-out was then decided at 1.42 V instead of 1.45 V.
+xbs1 stail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbs2 stail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbrc lowc ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsa sdn vsup stail stail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsb sdr vref stail stail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsdn sdn sdn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdr sdr sdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmr lowc sdr vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * held high in power-down, where nothing else drives it
 xsq lowc enabled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -136,9 +139,9 @@ xtds timer settled tsink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 * for about 0.3 us, ample for 0.8 pF, and at DC the pfet is always off. Driven directly,
 * it made ngspice's DC solution fail on the way through gmin stepping at code 128.
 xtre timer enabled vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrs timer rearm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 0.1 pF
-xtrc supply_ok rearm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xtrs timer rearm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.3 pF
+xtrc supply_ok rearm sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 xtrp rearm vss trm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrq trm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
