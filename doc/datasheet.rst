@@ -54,8 +54,8 @@ Pins
      - 1.62 to 1.98 V.
    * - vref
      - analog in
-     - 0.6 V reference. After trim the output slope is 0.6 V / 256 a code for
-       any ``vref`` within the trim's range.
+     - 0.6 V reference, within 0.582 to 0.618 V (±3 %). After trim the output
+       slope is 0.6 V / 256 a code for any ``vref`` in that range.
    * - vout
      - analog out
      - 0 to 0.6 V into the buck's 20 pF reference input.
@@ -81,18 +81,26 @@ Pins
    * - test_en
      - digital in
      - Test mode, asynchronous to ``clk``. It must stay low at least 100 ns to
-       clear the sequencer.
+       clear the sequencer. It must be driven and never left floating, because
+       a floating high sends every source to the dump and ``vout`` to 0 V.
    * - test_step
      - digital in
      - Next source in test mode, asynchronous to ``clk``. One step is taken for
        each rising edge, however long the pulse. High and low at least 100 ns
        each, and the first rising edge at least 100 ns after ``test_en`` rises.
+   * - enable
+     - digital in
+     - Power-down, active high, 1.8 V CMOS, asynchronous. Low turns the analog
+       core off and clamps ``vout`` to ``vss``, and rising starts the power-up
+       sequence again (see Power-down and brown-out). It must be driven and
+       never left floating. A pin that is simply on is tied to ``vdd``.
 
 There is no ready pin. An internal ready detector holds every source at the
 dump and the buffer's output low from power-up until the reference loop has
-settled with the supply above 1.53 V, and lets the first code in about 6 µs
-after both. ``rst_n`` may therefore be released at any time during power-up,
-and the code inputs may move freely, without the output leaving 0 V early.
+settled with the supply above 5/2 of ``vref`` (1.50 V at 0.6 V), and lets the
+first code in about 6 µs after both. ``rst_n`` may therefore be released at
+any time during power-up, and the code inputs may move freely, without the
+output leaving 0 V early.
 
 A code change appears at every switch on one clock edge. The test sequencer
 takes ``test_en`` and ``test_step`` through two-flop synchronisers, so the test
@@ -112,13 +120,75 @@ Operating conditions
    * - Temperature
      - -40 to 105 °C
    * - Reference ``vref``
-     - 0.6 V (the trim also covers 0.564 to 0.636 V)
+     - 0.582 to 0.618 V, 0.6 V nominal
    * - Load on ``vout``
      - 20 pF
    * - Clock
      - 20 MHz
    * - Trim readings
      - 1.80 V and 27 °C, trim code then held at every corner
+
+The ``vref`` range is set by the power-up hold and not by the trim. The
+detector's supply gate compares 2/5 of ``vdd`` with ``vref``, so its trip
+follows ``vref``: at 0.618 V it sits at 1.55 V, which leaves the 1.62 V supply
+minimum more than three sigmas of the gate's own offset, and at 0.582 V it sits
+at 1.46 V, still above the 1.39 to 1.43 V at which the reference loop settles
+on a slow ramp at the slow corner. The trim itself reaches further (0.564 and
+0.636 V both trim to within 0.2 % at tt), but start-up is only proven over
+±3 %.
+
+Power-down and brown-out
+------------------------
+
+With ``enable`` low the bias core is off with its start-up held, ``vbp`` sits
+at ``vdd`` so that no unit conducts, the reference amplifier's tail and output
+stage carry nothing, and the ready detector's supply divider is open. The
+detector's timer is pulled back to ``vdd``, which puts the output hold in its
+power-up state: the buffer unpowered, ``vout`` clamped to ``vss`` and every
+source at the dump. The code inputs may keep any value.
+
+When ``enable`` rises, the core goes through the same sequence as at power-up:
+the bias core starts, the amplifier pulls ``vbp`` down from ``vdd``, the ladder
+settles, the timer runs, and the first code is let in over about 1.5 µs. The
+pin has a 50 ns filter, so low pulses shorter than about 35 ns are ignored.
+Every longer pulse restarts the sequence: ``vout`` is clamped to 0 V and comes
+back up through the power-up hold, as in the wake-up bench, where pulses of
+0.1, 1 and 10 µs each took ``vout`` down to 0 V and back (table below).
+
+The detector also watches the supply while ``enable`` is high. Once the supply
+has passed its trip of 5/2 of ``vref``, the trip falls by 20 mV, and a supply
+that falls back below it re-arms the timer. A supply that dips to 1.20 V
+therefore ends in the same clean restart as a power-up. The comparator decides
+near 1.45 V on a supply falling at 0.12 V/µs, before the bias core stops at
+about 1.41 V, and if the bias goes first the comparator reads as a low supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - slow
+     - fast
+   * - Supply current, 20 µs after ``enable`` falls
+     - 0.017 µA
+     - 0.005 µA
+     - 3.7 µA
+   * - ``enable`` rising to ``vout`` within ½ LSB of code 128
+     - 28.0 µs
+     - 37.9 µs
+     - 23.2 µs
+   * - Supply at which a 1.20 V dip re-arms the hold
+     - 1.45 V
+     - 1.46 V
+     - 1.44 V
+
+The figures come from ``signoff sim`` of the ``shutdown``, ``wakeup`` and
+``brownout`` benches on the schematic netlists with the drawn source array, at
+commit e60a2ac, with no mismatch. At the fast corner the power-down current is
+leakage of the minimum-length logic at 105 °C. Most of the wake-up time at slow
+is the amplifier pulling ``vbp`` down from ``vdd`` (the ladder settles 22.6 µs
+after ``enable`` rises), and the rest is the timer and the release of the first
+code.
 
 Test mode and trim
 ------------------

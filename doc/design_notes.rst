@@ -234,6 +234,152 @@ Buffer overshoot on the first code after the hold
    over about 1.5 µs, and ``startup_overshoot`` reads under 1 % at every
    corner.
 
+Power-down, brown-out and the vref range
+----------------------------------------
+
+Supply gate at the top of the stated vref range
+   The ready detector compared 9/23 of the supply with ``vref``, so with
+   ``vref`` at 0.636 V, the top of the range the datasheet then stated, the
+   gate needed 1.66 V and ``ready`` never rose at the slow corner. We kept the
+   gate on ``vref`` and stated a narrower range of ±3 % (0.582 to 0.618 V)
+   instead of building a trip that ignores ``vref``. The trip has to land
+   between the supply at which the loop settles on a slow ramp and the 1.62 V
+   minimum, a window of under 200 mV, and ``vref`` is the only voltage on the
+   die that holds still over process and temperature. A device threshold does
+   not: the reference amplifier's bias diode, a pfet near 1 µA, sits at a Vsg
+   of 1.03 V at fast, 1.14 V at tt and 1.23 V at slow (operating points at
+   1.75 V), and a trip built on such a voltage would move by a multiple of
+   that. The trip is now 5/2 of ``vref``
+   (1.455 to 1.545 V over the range) with a low-offset pair, and it falls by
+   20 mV once passed. The loop itself needs more supply at a higher ``vref``,
+   which the gate follows. On the 1 ms ramp at slow the ladder settled at
+   1.39, 1.41 and 1.43 V of supply for ``vref`` at 0.582, 0.600 and 0.618 V
+   (``startup``, slow, commit 2697ee1), and at 1.21 V (tt) and 1.12 V (fast).
+   The trips and their spread are in the next entry.
+
+Offset of the supply gate
+   With the first gate's pair (lvt, 10/1) and mirrors (1/4) the trip spread
+   22 mV sigma at slow with ``vref`` at 0.618 V (30 mismatch samples of the
+   gate alone), so mean plus three sigma came to 1.654 V, above the lowest
+   supply. Making the pair four times larger took the spread to 18 mV, and
+   the nfet mirror four times larger to 18 mV as well, so both mattered. The
+   gate now has a 20/2 pair, 2/8 mirrors and 8/8 units. A 4/16 mirror halved
+   the spread again but lagged a falling supply (next entries). Over 40
+   samples of ``signoff sim yield/krisetdac.toml supply_gate`` the trip on a
+   rising supply is:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vref 0.582 V, mean
+        - vref 0.618 V, mean
+        - sigma
+      * - tt
+        - TT_LOW V
+        - TT_HIGH V
+        - TT_SIGMA mV
+      * - slow
+        - SLOW_LOW V
+        - SLOW_HIGH V
+        - SLOW_SIGMA mV
+      * - fast
+        - FAST_LOW V
+        - FAST_HIGH V
+        - FAST_SIGMA mV
+
+A pull-up that was not weak
+   To make an unbiased comparator read as a low supply, its output first had
+   a pull-up of two W 0.42 L 20 pfets with their gates at ``vss``, as in the
+   bias core's start-up. They carried 0.2 µA at tt, as much as the
+   comparator's own unit, and held the output high at 1.75 V. An nfet of the
+   same size gave no operating point at all at ss, -40 °C. The pull-up now
+   sits on ``supply_low`` behind the comparator, where eight timer units pull
+   against it, and a 0.1 pF capacitor to ``vdd`` carries ``supply_low`` up
+   with the supply below 1.1 V at slow, where the pfets are off.
+
+Operating point lost at code 128
+   With a re-arm pfet on the timer driven by ``supply_ok``, the operating
+   point of the whole DAC at code 128 failed at tt (dynamic and true gmin
+   stepping and source stepping all gave up, and ngspice fell back to a
+   transient operating point). With the pfet taken out, dynamic gmin stepping
+   converged. The comparator passes through "supply low" on the way, and the
+   re-arm then throws the timer and every steering cell over. The re-arm now
+   acts through a 0.3 pF capacitor from ``supply_ok``: a falling edge holds
+   it on for about 0.3 µs, and at DC it is off. The operating point converges
+   again (``shutdown``, tt, slow and fast, commit e1f1419).
+
+Brown-out seen at 1.38 V and the hold half re-armed
+   In the first ``brownout`` run (tt) the supply fell to 1.20 V and came back,
+   ``ready`` stayed high throughout, and ``vout`` rose to 0.418 V as the
+   supply returned (44 % over its final value). The comparator saw the supply
+   falling at 0.12 V/µs about 0.5 µs late, at 1.38 V: its 1.2 MΩ divider and
+   the 4/16 mirror were too slow. Then the re-arm, kicked through 0.1 pF at
+   that low supply, lifted the timer only from -0.39 V to 0.74 V. The timer's
+   capacitor to ``vdd`` had dragged it below ground as the supply fell. The
+   divider is now a quarter of the impedance (5.3 µA at 1.62 V), the mirror
+   2/8, and the kick goes through 0.3 pF into a W 8 pfet. The supply is now
+   seen at 1.45, 1.46 and 1.44 V at tt, slow and fast, the output stays
+   within 0.22 mV of 0 V until the ladder has settled again, and it never
+   passes its final value (``brownout``, commit e60a2ac).
+
+Schmitt trigger on the enable pin lost an operating point
+   The first enable input had a Schmitt trigger behind its 50 ns filter. In a
+   ``gain`` run at tt on mismatch sample 2 every operating point failed
+   (dynamic and true gmin stepping and source stepping), ngspice fell back to
+   a transient operating point that left the hold still running, and the
+   sweep read a gain error of -17.1 %. Under gmin stepping the filter's node
+   sags, so the power-down lines change state part way through, and the
+   trigger's hysteresis makes that change a jump: the timer's re-arm throws
+   the hold and every steering cell over at once. The same operating point
+   converged by dynamic gmin stepping with the trigger's feedback devices
+   taken out, and also with the timer's re-arm taken out. The input is now
+   the filter and plain inverters. A pulse at the filter's edge can then pull
+   the timer up part way, which is still a state of the power-up sequence,
+   because ``asleep`` trips above ``ready`` on the timer.
+
+Feedback bias in power-down
+   The 3 µA that feeds the buffer's divider tap until ``ready`` flowed from
+   ``held``, which is high whenever ``ready`` is low, so it would have run
+   through power-down too, a few µA. It now comes from an inverter
+   on the buffer's own supply, ``vdd_buf``, which is off while the buffer is
+   asleep.
+
+Buffer supply switch leakage
+   The switch (pfet W 100 L 0.15) leaked 9.1 µA at fast with its gate at
+   ``vdd`` (operating point, drain at 0 V). Two W 200 L 0.15 in series leaked
+   0.31 µA for the same 3 mV drop at 95 µA, and one W 200 L 0.3 leaks 65 pA
+   with a drop of 2.87 mV at tt. That is the new switch.
+
+Power-down current at fast
+   Twenty microseconds after ``enable`` falls the supply current is 0.017 µA
+   at tt, 0.005 µA at slow and 3.7 µA at fast (``shutdown``, commit
+   e60a2ac). At fast it is subthreshold leakage of the minimum-length logic
+   at 105 °C, spread over the steering drivers, the detector's gates and the
+   enable input. In an operating point with ``enable`` low at fast no device
+   carries more than 0.2 µA.
+
+Wake-up time at slow
+   ``enable`` rising to ``vout`` within half an LSB takes 37.9 µs at slow,
+   against the 40 µs row (``wakeup``, slow, commit e60a2ac). The bias core
+   is up within 5 µs, but ``vbp`` leaves ``vdd`` only 11 µs after ``enable``
+   rises, because the amplifier's first-stage output, held at ``vss`` in
+   power-down, must first climb through the Miller capacitor to where the
+   output nfet conducts. ``vbp`` then slews down at 0.12 V/µs and the ladder
+   settles at 22.6 µs. The timer takes about 8 µs and the release of the first
+   code about 7 µs, most of it the shunt's gate running down from 1.62 V to
+   its threshold. The 20 µs stretch row is missed at every corner (23.2 µs at
+   fast).
+
+Bench times
+   On one thread, with other runs beside them: ``shutdown`` 1.1 to 1.6
+   minutes a corner, ``wakeup`` 3.7 to 3.9 minutes, ``brownout`` 2.6 to 2.9
+   minutes, and ``startup`` 4.5 to 5.5 minutes for each ``vref``. The wake-up
+   bench holds its time step to 200 ns, which moved its figures by under
+   0.05 µs and 0.02 % from a 50 ns step at tt and took 15 % less time. The new
+   rows add about 55 minutes of processor time to the sign-off, most of it the
+   six ``startup`` runs at the ends of the ``vref`` range.
+
 Steering cell
 -------------
 

@@ -250,3 +250,36 @@ mismatch samples. R21 comes from the review of the model's plan.
        load node. Block Monte Carlo runs serve only the yield record, which
        draws its own dies.
      - ``model_inl`` at tt, slow and fast, five samples each.
+   * - R23
+     - The ready detector compared 9/23 of the supply with ``vref``, so at
+       the slow corner with ``vref`` at 0.636 V, the top of the range the
+       datasheet stated, ``ready`` never rose and ``vout`` stayed at 0 V.
+     - high
+     - The gate stays on ``vref``, because nothing else on the die is
+       accurate enough for a trip between 1.44 and 1.62 V, and the stated
+       range narrows to ±3 % (0.582 to 0.618 V). The trip is 5/2 of ``vref``
+       with a larger pair and mirror for a 10 mV sigma at slow.
+     - ``startup_range``, ``startup_quiet_range`` and
+       ``startup_overshoot_range`` at both ends of the range, every corner;
+       the ``supply_gate`` rows of the yield configuration, run by hand.
+   * - R24
+     - The power-up sequence takes 17.5 µs to ``vout`` at tt and more at
+       slow, and ``vbp`` parked at ``vdd`` adds its slew, so a 20 µs wake-up
+       is out of reach.
+     - medium
+     - Wake-up within 40 µs at every corner, 20 µs as a stretch row.
+     - ``wakeup`` and ``wakeup_stretch``.
+   * - R25
+     - The buffer's supply switch (pfet W 100 L 0.15) leaked 9.1 µA at the
+       fast corner with its gate off.
+     - medium
+     - W 200 L 0.3, the same 3 mV drop and 65 pA of leakage at fast.
+     - ``shutdown_current`` at every corner, ``shutdown_current_tt``.
+   * - R26
+     - ``test_en`` floating high sends every source to the dump and the
+       buck's reference to 0 V, and the new ``enable`` pin has the same
+       hazard.
+     - low
+     - The datasheet requires both pins driven. Every bench drives
+       ``enable`` through 1 kΩ.
+     - Datasheet pin table.

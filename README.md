@@ -2,7 +2,7 @@
 
 krisetdac is an 8-bit segmented current-steering DAC that sets the dynamic-voltage-scaling target of a buck controller on a SKY130 power-management chip. It steps 2.34 mV over 0 to 0.6 V and drives the buck's 20 pF reference input through a gain-of-2 buffer. Five trim pins scale the full scale over ±8 % in 0.5 % steps, and a test mode lets the production tester read each current source alone.
 
-A reference amplifier forces the 0.6 V bench reference across a res_high_po ladder, and its output `vbp` sets the gate of every unit current source, so the unit current is V/R. The 255 source units form 15 thermometer sources of 16 units and four binary sources of 8, 4, 2 and 1. Each source is steered to the 6 kΩ load, to the dump or to the test pin by three lvt switches whose make-before-break drivers keep one switch conducting through every change of state. The load, the ladder and the buffer's feedback divider are built from one matched 6 kΩ res_high_po unit (W 2.85 µm), so the full scale is a resistor ratio that test mode need not read. At power-up a ready detector on the reference loop holds every source at the dump and the buffer's output low until the loop has settled.
+A reference amplifier forces the 0.6 V bench reference across a res_high_po ladder, and its output `vbp` sets the gate of every unit current source, so the unit current is V/R. The 255 source units form 15 thermometer sources of 16 units and four binary sources of 8, 4, 2 and 1. Each source is steered to the 6 kΩ load, to the dump or to the test pin by three lvt switches whose make-before-break drivers keep one switch conducting through every change of state. The load, the ladder and the buffer's feedback divider are built from one matched 6 kΩ res_high_po unit (W 2.85 µm), so the full scale is a resistor ratio that test mode need not read. At power-up a ready detector on the reference loop holds every source at the dump and the buffer's output low until the loop has settled. The `enable` pin powers the analog core down and restarts the same sequence when it rises, and a supply that dips below about 1.45 V restarts it too.
 
 ```
    bias_core ──ib_amp──► reference_amp ◄── vref
@@ -100,15 +100,16 @@ make datasheet # the datasheet's curves and doc/characteristics.rst from the las
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| vref | input | 0.6 V bench reference |
+| vref | input | 0.6 V bench reference, 0.582 to 0.618 V |
 | vout | output | 0 to 0.6 V into 20 pF |
 | itest | analog | test pin, forced to 0.3 V by the tester |
 | trim0 to trim4 | input | trim code, 16 (10000b) nominal |
 | clk | input | 20 MHz code clock |
-| rst_n | input | asynchronous reset, every source to the dump; it may be released at any time during power-up, because the sources stay at the dump until the internal ready detector has seen the reference loop settle with the supply above 1.53 V (about 6 µs after both), whatever `rst_n` and the code inputs do |
+| rst_n | input | asynchronous reset, every source to the dump; it may be released at any time during power-up, because the sources stay at the dump until the internal ready detector has seen the reference loop settle with the supply above 5/2 of `vref` (about 6 µs after both), whatever `rst_n` and the code inputs do |
 | code[7:0] | input | DAC code |
-| test_en | input | test mode, asynchronous to `clk`; held low at least 100 ns to clear the sequencer |
+| test_en | input | test mode, asynchronous to `clk`; held low at least 100 ns to clear the sequencer; must be driven, never left floating |
 | test_step | input | next source in test mode, one step for each rising edge however long the pulse; high and low at least 100 ns each, its first rising edge at least 100 ns after `test_en` rises |
+| enable | input | power-down when low, active high, 1.8 V CMOS; rising restarts the power-up sequence; must be driven, never left floating |
 
 ## Trim
 
