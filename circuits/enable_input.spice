@@ -2,12 +2,10 @@
 .subckt enable_input vdd vss enable enabled disabled
 
 * glitch filter, about 50 ns
-* Low pulses shorter than about 35 ns are ignored. No Schmitt trigger here: its hysteresis
-* flipped the power-down lines part way through ngspice's gmin stepping, where the filter
-* node sags under gmin, and the operating point of the whole DAC then failed on a mismatch
-* sample. A pulse at the filter's edge can pull the ready detector's timer up only part
-* way. That is still a state of the power-up sequence, because asleep trips above ready on
-* the timer, and the timer runs down again only while the loop is settled.
+* No Schmitt trigger: the filter node sags under gmin stepping, and a trigger's hysteresis
+* then flipped the power-down lines in a jump that lost the whole DAC's operating point on
+* a mismatch sample. A pulse at the filter's edge may re-arm the detector's timer part way,
+* which is still a state of the power-up sequence, since asleep trips above ready.
 * one w 0.69 piece, about 49 kohm, and 1 pF
 xfr enable filtered vss sky130_fd_pr__res_high_po w=0.69 l=102.54
 xfc filtered vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

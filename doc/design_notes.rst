@@ -263,8 +263,9 @@ Offset of the supply gate
    gate alone), so mean plus three sigma came to 1.654 V, above the lowest
    supply. Making the pair four times larger took the spread to 18 mV, and
    the nfet mirror four times larger to 18 mV as well, so both mattered. The
-   gate now has a 20/2 pair, 2/8 mirrors and 8/8 units. A 4/16 mirror halved
-   the spread again but lagged a falling supply (next entries). Over 40
+   gate now has a 20/2 pair, 2/8 mirrors and 8/8 units. A 40/4 pair with 4/16
+   mirrors gave 8 mV, but the mirrors lagged a falling supply (see the
+   brown-out entry below). Over 40
    samples of ``signoff sim yield/krisetdac.toml supply_gate`` the trip on a
    rising supply is:
 
