@@ -81,7 +81,7 @@ xse sdhys enabled vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * pair on two units, its vref side mirrored against one: lowc falls once the vref side
 * carries more than half the tail, that is once the tap is above vref
 * The pair and the nfet mirror set most of the offset, so both are large, and the trip
-* moves 2.5 times the offset at the pair: 10 mV sigma at slow over 40 samples. A 40/4 pair
+* moves 2.5 times the offset at the pair: 9.5 mV sigma at slow over 40 samples. A 40/4 pair
 * with 4/16 mirrors gave 8 mV, but the mirrors lagged a supply falling at 0.12 V/us by
 * 0.5 us, and the brown-out was then seen at 1.42 V instead of 1.45 V.
 xbs1 stail ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -150,10 +150,11 @@ source at the dump. The code inputs may keep any value.
 When ``enable`` rises, the core goes through the same sequence as at power-up:
 the bias core starts, the amplifier pulls ``vbp`` down from ``vdd``, the ladder
 settles, the timer runs, and the first code is let in over about 1.5 µs. The
-pin has a 50 ns filter, so low pulses shorter than about 35 ns are ignored.
-Every longer pulse restarts the sequence: ``vout`` is clamped to 0 V and comes
-back up through the power-up hold, as in the wake-up bench, where pulses of
-0.1, 1 and 10 µs each took ``vout`` down to 0 V and back (table below).
+pin has a filter of about 50 ns, so a low pulse of a few tens of nanoseconds
+is ignored. A longer pulse restarts the sequence: ``vout`` is clamped to 0 V
+and comes back up through the power-up hold. In the wake-up bench, pulses of
+0.1, 1 and 10 µs each took ``vout`` down to 0 V and back, never more than
+0.16 % above its final value.
 
 The detector also watches the supply while ``enable`` is high. Once the supply
 has passed its trip of 5/2 of ``vref``, the trip falls by 20 mV, and a supply

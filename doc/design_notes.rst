@@ -265,9 +265,9 @@ Offset of the supply gate
    the nfet mirror four times larger to 18 mV as well, so both mattered. The
    gate now has a 20/2 pair, 2/8 mirrors and 8/8 units. A 40/4 pair with 4/16
    mirrors gave 8 mV, but the mirrors lagged a falling supply (see the
-   brown-out entry below). Over 40
-   samples of ``signoff sim yield/krisetdac.toml supply_gate`` the trip on a
-   rising supply is:
+   brown-out entry below). Over 40 samples of ``signoff sim
+   yield/krisetdac.toml supply_gate`` (commit 010730f) the supply at which
+   the gate opens on a rising supply is:
 
    .. list-table::
       :header-rows: 1
@@ -277,17 +277,22 @@ Offset of the supply gate
         - vref 0.618 V, mean
         - sigma
       * - tt
-        - TT_LOW V
-        - TT_HIGH V
-        - TT_SIGMA mV
+        - 1.454 V
+        - 1.544 V
+        - 9.2 mV
       * - slow
-        - SLOW_LOW V
-        - SLOW_HIGH V
-        - SLOW_SIGMA mV
+        - 1.461 V
+        - 1.550 V
+        - 9.5 mV
       * - fast
-        - FAST_LOW V
-        - FAST_HIGH V
-        - FAST_SIGMA mV
+        - 1.448 V
+        - 1.538 V
+        - 8.9 mV
+
+   Mean plus three sigma is at most 1.579 V (slow, 0.618 V), 41 mV under the
+   lowest supply, and mean less three sigma is at least 1.422 V (fast,
+   0.582 V), 33 mV over the highest supply at which the ladder settled at
+   that ``vref`` (1.39 V, at slow). The gate closes again 20 mV lower.
 
 A pull-up that was not weak
    To make an unbiased comparator read as a low supply, its output first had
@@ -337,7 +342,13 @@ Schmitt trigger on the enable pin lost an operating point
    taken out, and also with the timer's re-arm taken out. The input is now
    the filter and plain inverters. A pulse at the filter's edge can then pull
    the timer up part way, which is still a state of the power-up sequence,
-   because ``asleep`` trips above ``ready`` on the timer.
+   because ``asleep`` trips above ``ready`` on the timer. On a deck of the
+   enable input alone, not kept, low pulses of 30 ns left ``enabled`` high at
+   tt and slow and dipped it to 1.35 V at fast, and pulses of 50 ns or longer
+   took it to 0 V at all three corners. A 100 ns pulse held it low for 82 to
+   95 ns. Every operating point of the ``gain`` bench at tt then converged,
+   over the five mismatch samples and at both ends of the ``vref`` range
+   (commit e60a2ac).
 
 Feedback bias in power-down
    The 3 µA that feeds the buffer's divider tap until ``ready`` flowed from
