@@ -240,7 +240,7 @@ Power-down, brown-out and the vref range
 Supply gate at the top of the stated vref range
    The ready detector compared 9/23 of the supply with ``vref``, so with
    ``vref`` at 0.636 V, the top of the range the datasheet then stated, the
-   gate needed 1.66 V and ``ready`` never rose at the slow corner. We kept the
+   gate needed 1.625 V and ``ready`` never rose at the slow corner. We kept the
    gate on ``vref`` and stated a narrower range of ±3 % (0.582 to 0.618 V)
    instead of building a trip that ignores ``vref``. The trip has to land
    between the supply at which the loop settles on a slow ramp and the 1.62 V
@@ -249,12 +249,11 @@ Supply gate at the top of the stated vref range
    not: the reference amplifier's bias diode, a pfet near 1 µA, sits at a Vsg
    of 1.03 V at fast, 1.14 V at tt and 1.23 V at slow (operating points at
    1.75 V), and a trip built on such a voltage would move by a multiple of
-   that. The trip is now 5/2 of ``vref``
-   (1.455 to 1.545 V over the range) with a low-offset pair, and it falls by
-   20 mV once passed. The loop itself needs more supply at a higher ``vref``,
+   that. The trip is now 5/2 of ``vref`` (1.455 to 1.545 V over the range)
+   with a low-offset pair, and it falls by 20 mV once passed. The loop itself needs more supply at a higher ``vref``,
    which the gate follows. On the 1 ms ramp at slow the ladder settled at
    1.39, 1.41 and 1.43 V of supply for ``vref`` at 0.582, 0.600 and 0.618 V
-   (``startup``, slow, commit 2697ee1), and at 1.21 V (tt) and 1.12 V (fast).
+   (``startup``, slow, commit e60a2ac), and at 1.21 V (tt) and 1.12 V (fast).
    The trips and their spread are in the next entry.
 
 Offset of the supply gate
@@ -313,7 +312,8 @@ Operating point lost at code 128
    re-arm then throws the timer and every steering cell over. The re-arm now
    acts through a 0.3 pF capacitor from ``supply_ok``: a falling edge holds
    it on for about 0.3 µs, and at DC it is off. The operating point converges
-   again (``shutdown``, tt, slow and fast, commit e1f1419).
+   again by dynamic gmin stepping (``shutdown``, tt, slow and fast, commit
+   e60a2ac).
 
 Brown-out seen at 1.38 V and the hold half re-armed
    In the first ``brownout`` run (tt) the supply fell to 1.20 V and came back,
@@ -352,10 +352,9 @@ Schmitt trigger on the enable pin lost an operating point
 
 Feedback bias in power-down
    The 3 µA that feeds the buffer's divider tap until ``ready`` flowed from
-   ``held``, which is high whenever ``ready`` is low, so it would have run
-   through power-down too, a few µA. It now comes from an inverter
-   on the buffer's own supply, ``vdd_buf``, which is off while the buffer is
-   asleep.
+   ``held``, which is high whenever ``ready`` is low, so it would also have
+   flowed through power-down, a few µA. It now comes from an inverter on the
+   buffer's own supply, ``vdd_buf``, which is off while the buffer is asleep.
 
 Buffer supply switch leakage
    The switch (pfet W 100 L 0.15) leaked 9.1 µA at fast with its gate at
@@ -378,18 +377,19 @@ Wake-up time at slow
    rises, because the amplifier's first-stage output, held at ``vss`` in
    power-down, must first climb through the Miller capacitor to where the
    output nfet conducts. ``vbp`` then slews down at 0.12 V/µs and the ladder
-   settles at 22.6 µs. The timer takes about 8 µs and the release of the first
+   settles at 22.6 µs. The timer takes about 9 µs and the release of the first
    code about 7 µs, most of it the shunt's gate running down from 1.62 V to
    its threshold. The 20 µs stretch row is missed at every corner (23.2 µs at
    fast).
 
 Bench times
    On one thread, with other runs beside them: ``shutdown`` 1.1 to 1.6
-   minutes a corner, ``wakeup`` 3.7 to 3.9 minutes, ``brownout`` 2.6 to 2.9
+   minutes a corner, ``wakeup`` 3.1 to 3.9 minutes, ``brownout`` 2.6 to 2.9
    minutes, and ``startup`` 4.5 to 5.5 minutes for each ``vref``. The wake-up
-   bench holds its time step to 200 ns, which moved its figures by under
-   0.05 µs and 0.02 % from a 50 ns step at tt and took 15 % less time. The new
-   rows add about 55 minutes of processor time to the sign-off, most of it the
+   bench holds its time step to 200 ns. At tt a 50 ns step read 28.12 µs and
+   0.125 % against 27.96 µs and 0.125 %, and took 5.1 minutes against 3.1
+   (commit e60a2ac, with other runs beside them). The new rows add about 55
+   minutes of processor time to the sign-off, most of it the
    six ``startup`` runs at the ends of the ``vref`` range.
 
 Steering cell
