@@ -299,7 +299,7 @@ def draw_startup(run, rows, path):
     folder = run.point_folder("startup", where)
     figure, axes = plt.subplots(1, 2, figsize=(7.6, 3.6), sharey=True)
     for side, (name, ramp) in zip(axes, post.RAMPS_S.items()):
-        data = post.read_table(folder / f"startup_{name}.txt", 8)
+        data = post.read_table(folder / f"startup_{name}.txt", 10)
         scale, unit = (1e6, "us") if ramp < 1e-4 else (1e3, "ms")
         time = data[:, 0] * scale
         side.plot(time, data[:, 7], label="ready")
