@@ -5,7 +5,7 @@
 * window around vref, vbp has lifted clear of vss, so the amplifier is regulating and not
 * pinned at its rail, and the supply has passed 5/2 of vref. A timer then runs down from
 * vdd: asleep falls at about 3 us, which powers the output buffer, and ready rises at about
-* 6 us. Power-down and a supply that falls back 20 mV under that trip pull the timer up again.
+* 6 us. Power-down and a supply that falls back under that trip pull the timer up again.
 
 * bias, mirrored from the amplifier's diode on ib_amp
 * Each ratio is built from one unit, because a narrow pfet carries far more than its share
@@ -46,9 +46,9 @@ xhv pinned vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 p
 * a slow ramp: the tap wanders through the window while vbp is already clear of vss, and
 * the ladder settles only near 1.45 V. So the supply must also have passed 5/2 of vref
 * (1.50 V at 0.6 V), from 25 alike w 0.69 pieces of about 12 kohm (5.3 uA at 1.62 V, low
-* enough in impedance to follow a falling supply). Once it has, a short piece joins the
-* bottom and the trip falls 20 mV, so a supply that falls back is seen near 1.48 V, well
-* before the bias core stops at about 1.41 V.
+* enough in impedance to follow a falling supply). The same trip sees a supply that falls
+* back, well before the bias core stops at about 1.41 V. There is no hysteresis: a switch
+* that added 20 mV of it made the whole DAC's operating point fail at fast.
 xsr1 vdd sd1 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
 xsr2 sd1 sd2 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
 xsr3 sd2 sd3 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
@@ -74,10 +74,8 @@ xsr22 sd21 sd22 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
 xsr23 sd22 sd23 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
 xsr24 sd23 sd24 vss sky130_fd_pr__res_high_po w=0.69 l=25.64
 xsr25 sd24 sdlow vss sky130_fd_pr__res_high_po w=0.69 l=25.64
-xsrh sdlow sdhys vss sky130_fd_pr__res_high_po w=0.69 l=5.82
-xsh sdlow supply_low sdhys vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * off in power-down, so that the divider draws nothing
-xse sdhys enabled vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xse sdlow enabled vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pair on two units, its vref side mirrored against one: lowc falls once the vref side
 * carries more than half the tail, that is once the tap is above vref
 * The pair and the nfet mirror set most of the offset, so both are large, and the trip
