@@ -156,11 +156,10 @@ and comes back up through the power-up hold. In the wake-up bench, pulses of
 0.1, 1 and 10 µs each took ``vout`` down to 0 V and back, never more than
 0.16 % above its final value.
 
-The detector also watches the supply while ``enable`` is high. Once the supply
-has passed its trip of 5/2 of ``vref``, the trip falls by 20 mV, and a supply
-that falls back below it re-arms the timer. A supply that dips to 1.20 V
-therefore ends in the same clean restart as a power-up. The comparator decides
-near 1.45 V on a supply falling at 0.12 V/µs, before the bias core stops at
+The detector also watches the supply while ``enable`` is high. A supply that
+falls back below the same trip of 5/2 of ``vref`` re-arms the timer, so a dip
+to 1.20 V ends in the same clean restart as a power-up. The comparator decides
+near 1.45 V (1.44 to 1.46 V over the corners) on a supply falling at 0.12 V/µs, before the bias core stops at
 about 1.41 V, and if the bias goes first the comparator reads as a low supply.
 
 .. list-table::

@@ -250,8 +250,8 @@ Supply gate at the top of the stated vref range
    of 1.03 V at fast, 1.14 V at tt and 1.23 V at slow (operating points at
    1.75 V), and a trip built on such a voltage would move by a multiple of
    that. The trip is now 5/2 of ``vref`` (1.455 to 1.545 V over the range)
-   with a low-offset pair, and it falls by 20 mV once passed. The loop itself needs more supply at a higher ``vref``,
-   which the gate follows. On the 1 ms ramp at slow the ladder settled at
+   with a low-offset pair. The loop itself needs more supply at a higher
+   ``vref``, which the gate follows. On the 1 ms ramp at slow the ladder settled at
    1.39, 1.41 and 1.43 V of supply for ``vref`` at 0.582, 0.600 and 0.618 V
    (``startup``, slow, commit e60a2ac), and at 1.21 V (tt) and 1.12 V (fast).
    The trips and their spread are in the next entry.
@@ -291,7 +291,7 @@ Offset of the supply gate
    Mean plus three sigma is at most 1.579 V (slow, 0.618 V), 41 mV under the
    lowest supply, and mean less three sigma is at least 1.422 V (fast,
    0.582 V), 33 mV over the highest supply at which the ladder settled at
-   that ``vref`` (1.39 V, at slow). The gate closes again 20 mV lower.
+   that ``vref`` (1.39 V, at slow).
 
 A pull-up that was not weak
    To make an unbiased comparator read as a low supply, its output first had
@@ -329,26 +329,40 @@ Brown-out seen at 1.38 V and the hold half re-armed
    within 0.22 mV of 0 V until the ladder has settled again, and it never
    passes its final value (``brownout``, commit e60a2ac).
 
-Schmitt trigger on the enable pin lost an operating point
+Enable input lost the operating point
    The first enable input had a Schmitt trigger behind its 50 ns filter. In a
    ``gain`` run at tt on mismatch sample 2 every operating point failed
    (dynamic and true gmin stepping and source stepping), ngspice fell back to
    a transient operating point that left the hold still running, and the
-   sweep read a gain error of -17.1 %. Under gmin stepping the filter's node
-   sags, so the power-down lines change state part way through, and the
-   trigger's hysteresis makes that change a jump: the timer's re-arm throws
-   the hold and every steering cell over at once. The same operating point
-   converged by dynamic gmin stepping with the trigger's feedback devices
-   taken out, and also with the timer's re-arm taken out. The input is now
-   the filter and plain inverters. A pulse at the filter's edge can then pull
-   the timer up part way, which is still a state of the power-up sequence,
-   because ``asleep`` trips above ``ready`` on the timer. On a deck of the
-   enable input alone, not kept, low pulses of 30 ns left ``enabled`` high at
-   tt and slow and dipped it to 1.35 V at fast, and pulses of 50 ns or longer
-   took it to 0 V at all three corners. A 100 ns pulse held it low for 82 to
-   95 ns. Every operating point of the ``gain`` bench at tt then converged,
-   over the five mismatch samples and at both ends of the ``vref`` range
-   (commit e60a2ac).
+   sweep read a gain error of -17.1 %. Gmin stepping pulls every node toward
+   ``vss``, and the filter's node, fed through 50 kΩ, sagged far enough for
+   the power-down lines to turn over part way through. The trigger's
+   hysteresis made that a jump, and the timer's re-arm then threw the hold and
+   every steering cell over at once. The same operating point converged with
+   the trigger's feedback devices taken out, and also with the timer's re-arm
+   taken out. Plain inverters behind the filter fixed ``gain`` at tt, but
+   ``linearity`` at slow then lost its operating point on samples 1 and 2 in
+   the same way. The filter now sits behind the input inverter, where its
+   node is at ``vss`` while enabled, so gmin only holds it there, and both
+   samples converge by dynamic gmin stepping. A pulse at the filter's edge
+   can pull the timer up part way, which is still a state of the power-up
+   sequence, because ``asleep`` trips above ``ready`` on the timer. On a deck
+   of the enable input alone, not kept, low pulses of 30 ns left ``enabled``
+   above 1.75 V at tt and slow and at 1.11 V at fast, pulses of 60 ns took it
+   to 0.39 V or lower at every corner, and a 100 ns pulse took it to 0 V and
+   held it low for 87 to 95 ns.
+
+Hysteresis on the supply gate lost the operating point at fast
+   The gate first had 20 mV of hysteresis, from a short piece of the divider
+   that a switch on ``supply_low`` shorted until the supply had passed. With
+   the enable filter moved, the operating points of ``shutdown`` and
+   ``brownout`` at fast failed, and ngspice fell back to a transient operating
+   point. That operating point converged with the switch taken out, and also
+   with the amplifier's two power-down devices taken out, so neither alone was
+   wrong. Without the switch the earlier failures converged as well (``gain``
+   at tt on sample 2, ``linearity`` at slow on samples 1 and 2). We took the
+   hysteresis out. The same trip now sees a falling supply, and there is no
+   fold left in the gate for gmin stepping to cross.
 
 Feedback bias in power-down
    The 3 µA that feeds the buffer's divider tap until ``ready`` flowed from
