@@ -22,15 +22,17 @@ cload vout 0 20p
 vprobe fb_amp fb_tap dc 0 ac 1
 iprobe 0 fb_tap dc 0 ac 0
 
+* the bias levels come from the first AC run's operating point (op1)
+.options keepopinfo
+
 .control
 save v(vdd) v(fb_tap) v(fb_amp) i(vprobe) v(xdut.vbp) v(xdut.ref) v(xdut.xreference.tail)
-op
-let vbp = v(xdut.vbp)
-let ref_top = v(xdut.ref)
-let tail_vsd = v(vdd) - v(xdut.xreference.tail)
+ac dec 20 1 1g
+let vbp = op1.v(xdut.vbp)
+let ref_top = op1.v(xdut.ref)
+let tail_vsd = op1.v(vdd) - op1.v(xdut.xreference.tail)
 print tail_vsd
 print vbp ref_top
-ac dec 20 1 1g
 wrdata bias_v.txt v(fb_tap) v(fb_amp)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1

@@ -22,12 +22,15 @@ cload vout 0 20p
 vprobe fb_buf fb_div dc 0 ac 1
 iprobe 0 fb_div dc 0 ac 0
 
+* Each AC run solves its own operating point, so the DC errors are read from the ones
+* that keepopinfo leaves (op1, op3) rather than from an op of their own.
+.options keepopinfo
+
 .control
 save v(fb_div) v(fb_buf) i(vprobe) v(vout) v(xdut.load)
-op
-let code16_error_mv = 1e3 * (v(vout) - 2 * v(xdut.load))
-print code16_error_mv
 ac dec 20 10 1g
+let code16_error_mv = 1e3 * (op1.v(vout) - 2 * op1.v(xdut.load))
+print code16_error_mv
 wrdata buffer_v16.txt v(fb_div) v(fb_buf)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
@@ -37,10 +40,9 @@ wrdata buffer_i16.txt i(vprobe)
 alter vcode dc = 255
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
-op
-let code255_error_mv = 1e3 * (v(vout) - 2 * v(xdut.load))
-print code255_error_mv
 ac dec 20 10 1g
+let code255_error_mv = 1e3 * (op3.v(vout) - 2 * op3.v(xdut.load))
+print code255_error_mv
 wrdata buffer_v255.txt v(fb_div) v(fb_buf)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
