@@ -95,6 +95,10 @@ def deck(header, netlist):
 .include {netlist}
 .param phase=0 trim={READ_CODE} read_unit=1u sweep_unit={FROZEN}
 {DUT}
+* Every figure is read after the switching has settled, so the truncation error of the
+* switching itself is allowed three times the default, as in linearity.
+.options trtol=20
+
 * analysis in hand, phase 0 or 1
 * A parameter in a B source's expression is pasted in as text under the kit's compatibility
 * mode, so the B sources read the phase as these node voltages.
