@@ -84,6 +84,9 @@ xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 cload vout 0 20p
 
 .control
+* With XSPICE models present ngspice cuts trtol to 1 unless xtrtol says otherwise. Every
+* level here is read after the switching has settled, so 20 serves, as in linearity.
+set xtrtol=20
 save v(vout) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 5n 53.01u 0 50n
 wrdata whole.txt v(vout) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
