@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""krisetdac model against transistors: parameters and the 256-code sweep from one ngspice, one die."""
+"""krisetdac model against transistors: parameters and the 256-code sweep from one transient, one die."""
 
 import os
 import sys
@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from analysis.measure import MeasureError, largest_difference, linearity  # noqa: E402
 from analysis.post import held_levels, read_table  # noqa: E402
-from benches.gain import DUT, FROZEN, SOURCES, phase_conditions, pwl, staircase  # noqa: E402
+from benches.gain import DUT, SOURCES, phase_conditions, pwl, staircase  # noqa: E402
 from benches.session import Session, SpiceError  # noqa: E402
 from model import dac  # noqa: E402
 
@@ -30,11 +30,11 @@ SECOND_PASS = SOURCES + 1
 BUFFER_CODES = (255, 64, 8, 0)
 # the output stage leaves saturation below code 16 and is slow to settle at code 0
 BUFFER_HOLDS_US = (3.0, 3.0, 3.0, 5.0)
-# A quiet step at index -1 comes first: the index stays there, frozen, through the sweep,
-# where it must leave every test switch off.
+# A quiet step at index -1 comes first. The index ends past the last source and stays
+# there through the sweep, so no test switch is on.
 QUIET = -1
 READ_HOLDS_US = [0.2] + SOURCE_HOLDS_US + [PIN_MOVE_US] + SOURCE_HOLDS_US + list(BUFFER_HOLDS_US)
-READ_STEP_NS = 100
+READ_END_US = sum(READ_HOLDS_US)
 
 # sweep: codes 0 to 255 at the load node only. A binary source's drain on the drawn array
 # still moves the load node by 0.1 LSB 0.18 us after its edge, so each code is held 0.5 us.
@@ -42,8 +42,16 @@ READ_STEP_NS = 100
 # codes would toggle every source in between within one edge.
 SWEEP_CODES = list(range(dac.CODES))
 SWEEP_HOLDS_US = [0.5] * dac.CODES
-SWEEP_STEP_NS = 100
 SWEEP_ENABLES = " ".join(f"sweep_en{k}" for k in range(SOURCES))
+
+# The sweep follows the readings in the same transient, which spares a second operating
+# point. It starts 30 us after them, at code 0: the drains of the binary sources keep
+# a memory of the readings for tens of microseconds at fast, and 5 us after them codes
+# 10 to 20 still read up to 0.01 LSB away from a sweep started from its own operating
+# point (sample 4), 0.001 LSB after 25 us.
+SETTLE_US = 30
+SWEEP_START_US = READ_END_US + SETTLE_US
+STEP_NS = 100
 
 
 def deck(header, netlist, vdd):
@@ -51,61 +59,68 @@ def deck(header, netlist, vdd):
     index = staircase(list(range(QUIET, steps - 1)), READ_HOLDS_US)
     force = staircase([PIN_HIGH] * (1 + SOURCES) + [PIN_LOW] * (1 + SOURCES) + [PIN_HIGH] * len(BUFFER_CODES),
                       READ_HOLDS_US)
-    sweep_code = staircase(SWEEP_CODES, SWEEP_HOLDS_US)
+    # a point at the end of the readings puts a time point there for the last of them
+    sweep_code = [(0.0, SWEEP_CODES[0]), (READ_END_US, SWEEP_CODES[0])] + [
+        (SWEEP_START_US + time, code) for time, code in staircase(SWEEP_CODES, SWEEP_HOLDS_US)]
     quiet = [0.0] * (2 + 2 * SOURCES)
     buffer_enables = [dac.enables(code) for code in BUFFER_CODES]
     read_enables = "\n".join(
         pwl(f"vread_en{k}", f"en{k}", staircase(quiet + [vdd * on[k] for on in buffer_enables], READ_HOLDS_US),
-            "read_unit", f"sweep_en{k}") for k in range(SOURCES))
+            "1e-6", f"sweep_en{k}") for k in range(SOURCES))
     tests = "\n".join(f"btest{k} test_drive{k} 0 v = (abs(v(index) - {k}) < 0.5 || abs(v(index) - {SECOND_PASS + k}) < 0.5)"
                       " ? v(vdd) : 0\n"
                       f"rtest{k} test_drive{k} tst{k} 1k" for k in range(SOURCES))
     return f"""* krisetdac model: test-mode and buffer readings, then the sweep at the load node
 .include {header}
 .include {netlist}
-.param trim=16 read_unit=1u sweep_unit={FROZEN}
+.param trim=16
 {DUT}
 * Every figure is read after the switching has settled, so the truncation error of the
 * switching itself is allowed three times the default, as in linearity.
 .options trtol=20
 
 * readings: one source at a time to the test pin at 0.3 V, then again at 0 V, then the buffer
-{pwl("vindex", "index", index, "read_unit")}
+{pwl("vindex", "index", index, "1e-6")}
 {tests}
 rtref tref 0 1k
-{pwl("vitest", "itest", force, "read_unit")}
+{pwl("vitest", "itest", force, "1e-6")}
 
-* enables: the readings' four codes in series with the sweep's decoder, each frozen at 0 in
-* the other analysis
+* enables: the readings' four codes in series with the sweep's decoder, each at 0 while
+* the other drives
 {read_enables}
-{pwl("vsweep_code", "code", sweep_code, "sweep_unit")}
+{pwl("vsweep_code", "code", sweep_code, "1e-6")}
 xcode code {SWEEP_ENABLES} vdd code_sweep
 .end
 """
 
 
-def readings(spice, folder, vdd, temp):
-    probes = f"v(index) i(vitest) {LOAD_PROBE} v(vout) v(temperature) v(vdd)"
-    spice.command(f"save {probes}")
-    spice.command(f"tran 20n {sum(READ_HOLDS_US):g}u 0 {READ_STEP_NS}n")
-    spice.command(f"wrdata {folder}/readings.txt {probes}")
-    _, levels = held_levels(read_table(folder / "readings.txt", 12), len(READ_HOLDS_US) - 1)
+def simulate(spice, folder):
+    readings = f"v(index) i(vitest) {LOAD_PROBE} v(vout) v(temperature) v(vdd)"
+    sweep = f"v(code) {LOAD_PROBE} v(temperature) v(vdd)"
+    spice.command(f"save {readings} v(code)")
+    spice.command(f"tran 10n {SWEEP_START_US + sum(SWEEP_HOLDS_US):g}u 0 {STEP_NS}n")
+    spice.command(f"wrdata {folder}/readings.txt {readings}")
+    spice.command(f"wrdata {folder}/sweep.txt {sweep}")
+
+
+def window(data, first_s, last_s):
+    """The rows of a table whose time lies in [first_s, last_s], with a picosecond's allowance."""
+    time = data[:, 0]
+    return data[(time >= first_s - 1e-12) & (time <= last_s + 1e-12)]
+
+
+def readings(folder, vdd, temp):
+    data = window(read_table(folder / "readings.txt", 12), 0.0, READ_END_US * 1e-6)
+    _, levels = held_levels(data, len(READ_HOLDS_US) - 1)
     phase_conditions(levels, vdd, temp, "readings")
     currents = levels[:, 0]
     buffer = levels[SECOND_PASS + SOURCES:, 1:3]
     return currents[:SOURCES], currents[SECOND_PASS:SECOND_PASS + SOURCES], buffer[:, 0], buffer[:, 1]
 
 
-def sweep(spice, folder, vdd, temp):
-    for name, value in (("read_unit", FROZEN), ("sweep_unit", "1u")):
-        spice.command(f"alterparam {name}={value}")
-    spice.command("reset")
-    spice.command(f"option temp={temp}")
-    probes = f"v(code) {LOAD_PROBE} v(temperature) v(vdd)"
-    spice.command(f"save {probes}")
-    spice.command(f"tran 10n {sum(SWEEP_HOLDS_US):g}u 0 {SWEEP_STEP_NS}n")
-    spice.command(f"wrdata {folder}/sweep.txt {probes}")
-    codes, levels = held_levels(read_table(folder / "sweep.txt", 8), dac.CODES)
+def sweep(folder, vdd, temp):
+    data = window(read_table(folder / "sweep.txt", 8), SWEEP_START_US * 1e-6, np.inf)
+    codes, levels = held_levels(data, dac.CODES)
     phase_conditions(levels, vdd, temp, "sweep")
     return codes, levels[:, 0]
 
@@ -128,9 +143,10 @@ def main():
     try:
         spice = Session(folder / "model.log")
         spice.command(f"source {folder}/model.sp")
-        high, low, load_v, out_v = readings(spice, folder, vdd, temp)
+        simulate(spice, folder)
+        high, low, load_v, out_v = readings(folder, vdd, temp)
         found = parameters(high, low, load_v, out_v)
-        codes, transistors = sweep(spice, folder, vdd, temp)
+        codes, transistors = sweep(folder, vdd, temp)
         modelled, _ = dac.transfer(found)
         measured, predicted = linearity(codes, transistors), linearity(codes, modelled)
         error = largest_difference(predicted["inl"], measured["inl"])

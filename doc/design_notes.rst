@@ -392,7 +392,7 @@ Parameters and sweep from one die
    source's current and output conductance, then the load node and the buffered
    output at codes 255, 64, 8 and 0 in normal mode, which give the load
    resistance, the buffer's gain and offset and its shortfall below code 16.
-   After ``alterparam`` and ``reset`` it steps every code at the load node.
+   The same transient then steps every code at the load node.
 
 The first sweep left source s0 in test mode
    The index that selects the source under test was frozen at its first value
