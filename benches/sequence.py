@@ -184,6 +184,9 @@ cload vout 0 20p
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 for the logic's XSPICE models unless xtrtol says otherwise, and
+* every reading is taken after its step has settled
+set xtrtol=20
 save {saved}
 tran 5n {end:.6g}n 0 50n
 wrdata {folder}/sequence.txt {saved}
