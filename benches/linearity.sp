@@ -28,8 +28,9 @@ xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 cload vout 0 20p
 
 * Every figure here is read after the switching has settled, so the truncation
-* error of the switching itself is allowed three times the default.
-.options trtol=20
+* error of the switching itself is allowed about six times the default. Against
+* trtol=20, INL, DNL and offset moved by under 0.001 LSB and 0.001 mV with it.
+.options trtol=40
 
 .control
 save v(code) v(xdut.xcore.load) v(vout)
