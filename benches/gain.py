@@ -96,8 +96,8 @@ def deck(header, netlist):
 .param phase=0 trim={READ_CODE} read_unit=1u sweep_unit={FROZEN}
 {DUT}
 * Every figure is read after the switching has settled, so the truncation error of the
-* switching itself is allowed three times the default, as in linearity.
-.options trtol=20
+* switching itself is allowed about six times the default, as in linearity.
+.options trtol=40
 
 * analysis in hand, phase 0 or 1
 * A parameter in a B source's expression is pasted in as text under the kit's compatibility

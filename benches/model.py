@@ -76,8 +76,8 @@ def deck(header, netlist, vdd):
 .param trim=16
 {DUT}
 * Every figure is read after the switching has settled, so the truncation error of the
-* switching itself is allowed three times the default, as in linearity.
-.options trtol=20
+* switching itself is allowed about six times the default, as in linearity.
+.options trtol=40
 
 * readings: one source at a time to the test pin at 0.3 V, then again at 0 V, then the buffer
 {pwl("vindex", "index", index, "1e-6")}
