@@ -361,7 +361,57 @@ A code change costs about 100 Newton iterations
    test-mode benches is read after the switching has settled, so those two
    decks run with ``trtol=20``, 5 ns edges and, for linearity, a 100 ns step
    limit, which saves 42 % of the linearity iterations. A longer step limit
-   moves the buffered output (600 ns shifted the offset by 0.1 mV).
+   moves the buffered output (600 ns shifted the offset by 0.1 mV). Linearity,
+   gain and model later went to ``trtol=40`` (see the time table below).
+
+Device bypass froze the operating point and the settling tails
+   With ``bypass=1`` the operating point of ``linearity`` at slow, sample 4,
+   came out with the load node at 1.5 V, and the INL read 290 LSB. With the
+   operating point set right by nodesets, the transient still moved the held
+   levels by up to 0.33 mV at the load node over 16 codes (tt, sample 1). A
+   bypassed transistor keeps its last currents and charges until its voltages
+   move by reltol, which stalls the slow tails that every reading waits out.
+   Bypass is not used.
+
+Longer step limits move the figures
+   A 200 ns step limit in ``linearity`` took 3.5 % fewer iterations but moved
+   INL by 0.0046 LSB and the offset by 0.04 mV (slow, sample 4). In
+   ``startup``, 20 ns for the fast ramp and 500 ns for the slow one took 37 %
+   fewer iterations, but moved ``vout_early_mv`` by -0.048 mV at fast and the
+   slow ramp's peak by +0.12 to +0.14 % at slow and fast. Both benches keep
+   their limits.
+
+Nodesets help only at the point they were taken from
+   Nodesets on 15 nodes (the reference loop's ``ib_amp``, ``vbp`` and ``ref``
+   and the buffer's inner nodes), taken from an operating point of the same
+   bench and corner, let the operating point converge in 30 to 65 iterations
+   instead of 1,400 to 1,700. Taken from another corner, or from a bench at
+   another code, they sent ngspice back to gmin stepping, once with 2,018
+   iterations where about 1,400 are usual, and any circuit change would make
+   them stale without a sign. They are not used.
+
+Source stepping finds the operating points sooner
+   With ``gminsteps=0`` ngspice goes straight to source stepping, which found
+   the linearity operating points in 1,049, 1,383 and 555 iterations against
+   1,412, 1,706 and 1,231 with gmin stepping (tt, slow, fast), the same to 1 mV
+   on high-impedance nodes and to 0.1 µV at the load node and the output. It
+   leaves no gmin stepping to fall back on, though, and the model bench's
+   operating point at slow already needs both, so gmin stepping stays first.
+
+A staircase without breakpoints, and a shared decoder
+   A B source of time in place of the PWL staircase left the time step to the
+   truncation error alone: 16 codes took three times the iterations and read
+   1.2 mV off. Computing the code's whole part and the switching share once, in
+   two B sources that the 19 enables read, took 23 % more iterations and moved
+   the held levels by 0.14 mV, because Newton sees those two nodes one
+   iteration late. The 19 decoder B sources cost about 5 % of the load time (a
+   second decoder on the same code added 0.63 s to 13.5 s). The stimulus stays
+   as it was.
+
+Options that change nothing here
+   ``itl4`` from 5 to 40, ``abstol=1e-10``, ``minbreak`` from 1 to 4 ns, and
+   ``option bypass=1`` given between ``stop`` and ``resume`` left every count
+   and held level of a 16-code linearity run as it was.
 
 The buffered output near code 16 is read before it settles
    Near the bottom of the range the buffer settles slowly after a small falling
@@ -393,6 +443,14 @@ Parameters and sweep from one die
    output at codes 255, 64, 8 and 0 in normal mode, which give the load
    resistance, the buffer's gain and offset and its shortfall below code 16.
    The same transient then steps every code at the load node.
+
+A sweep straight after the readings remembered them
+   Run in the same transient as the readings and started right after them, the
+   sweep read codes 10 to 20 up to 0.01 LSB away from a sweep started from its
+   own operating point (fast, sample 4). The drains of the binary sources, which
+   the readings switched to the test pin and back, still drift by about 1 mV
+   over 10 µs at fast. With 25 µs at code 0 first the difference fell to
+   0.001 LSB, so the sweep starts 30 µs after the readings (``SETTLE_US``).
 
 The first sweep left source s0 in test mode
    The index that selects the source under test was frozen at its first value
@@ -526,92 +584,163 @@ Spreads from block Monte Carlo runs
 Bench wall times
 ----------------
 
-One run of each bench at tt on the schematic netlists, the old and new decks
-side by side on the same machine load (load average 4 to 10), after KLU was
-adopted. The gain bench was timed the same way against its two-process form.
-The earlier full sign-off on Sparse took 35 to 44 minutes on 8 cores, most of it
-in the 30 mismatch runs of ``linearity`` and the three ``whole`` transients.
+Every bench run is one ngspice process on one thread, so CI's processor time is
+the sum over its runs. We timed each bench by running its deck as the sign-off
+assembles it (the kit's header for the corner and sample, the drawn array
+extracted) with ngspice's ``rusage`` counts added. Before is commit c931808, after
+is the head of this work, both at tt and sample 1 where the bench has samples, and
+each pair but ``whole``'s ran side by side. The machine had a load average of 3 to 6 on 8 cores
+from other jobs and up to three of these runs, which moves the processor time of a
+run by about 15 %. The Newton iterations do not depend on load.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - Before
+     - Processor s a run, before
+     - After
+     - Newton iterations, before
      - After
    * - linearity
      - 30
-     - 261 s
-     - 160 s
+     - 292
+     - 259
+     - 22,137
+     - 19,396
    * - gain
      - 20
-     - 278 s
-     - 202 s
-   * - whole
-     - 3
-     - 589 s
-     - 57 s
-   * - settling
-     - 3
-     - 69 s
-     - 23 s
-   * - buffer_loop
-     - 3
-     - 42 s
-     - 41 s
-   * - testmode
-     - 3
-     - 38 s
-     - 28 s
-   * - trim_steps
-     - 3
-     - 38 s
-     - 32 s
-   * - supply
-     - 1
-     - 52 s
-     - 16 s
-   * - bias_loop
-     - 3
-     - 19 s
-     - 16 s
+     - 403
+     - 254
+     - 33,668
+     - 19,211
    * - model
      - 15
-     -
-     - 240 s
+     - 326
+     - 298
+     - 27,363
+     - 21,907
+   * - startup
+     - 3
+     - 260
+     - unchanged
+     - 20,881 (slow)
+     - unchanged
+   * - whole
+     - 3
+     - 128
+     - 99
+     - 9,590
+     - 6,550
    * - sequence
      - 1
-     -
-     - 187 s
-   * - flow
+     - 184
+     - 114
+     - not counted
+     - not counted
+   * - buffer_loop
+     - 3
+     - 90
+     - 61
+     - 8,529
+     - 5,282
+   * - bias_loop
+     - 3
+     - 61
+     - 36
+     - 5,247
+     - 3,296
+   * - testmode
+     - 3
+     - 81
+     - unchanged
+     - 5,986
+     - 101 fewer
+   * - trim_steps
+     - 3
+     - 65
+     - unchanged
+     - 4,400
+     - 101 fewer
+   * - settling
+     - 3
+     - 44
+     - unchanged
+     - 3,230
+     - 101 fewer
+   * - supply
      - 1
-     -
-     - 78 to 93 s (2 threads)
-   * - logic
-     - 1
-     -
-     - under 10 s
+     - 33
+     - unchanged
+     - 2,320
+     - 101 fewer
 
-The test-mode hold went from 0.3 µs to 1.2 µs after these were measured (see
-the source array's notes), and ``whole`` holds its first code 10 µs, both of
-which lengthen quiet stretches only. The start-up bench, with the ready
-detector and the extracted array, took 189 to 255 s a corner on one thread
-(``signoff sim startup`` under ``time`` at tt, slow, fast, ss_hot and ff_cold,
-commit eaa0a12, with up to seven runs side by side), 1 µs and 1 ms ramps
-together; its time steps were capped at
-10 ns and 250 ns after steps of 5 ns and 100 ns took twice as long and moved no
-figure by a tenth of its margin. Three runs are in CI. With the detector, the
-re-compensated reference loop and the test pin forced by a PWL source, a
-``gain`` run took 239 to 252 s at tt (``signoff sim gain``, its three tt runs
-side by side, commit 7441a33). The benches added with the model and the
-logic have no earlier form: ``model`` took 3.9 to 4.3 minutes a sample with
-four runs side by side (``signoff sim model``, tt, slow and fast), ``sequence``
-3 minutes 7 seconds at tt, and ``flow`` 78 to 93 s on two threads. Together they
-add about 70 minutes of processor time, some 9 minutes of the whole sign-off
-on 8 cores. In the clean-clone run E (commit bf82319) each run took longer
-than on its own, with all 8 cores busy: ``linearity`` 244 s on average over its
-30 runs, ``gain`` 361 s over 20, ``model`` 288 s over 15, ``startup`` 269 s,
-``whole`` about 135 s, ``sequence`` 173 s and ``flow`` 136 s (first and last
-file of each run folder). The whole sign-off took 50 minutes there, over the
-30-minute aim, with 355 minutes of processor time. The clean-clone run G
-(commit b18e326) took 41 minutes and 290 minutes of processor time.
+At the other corners the three sweeps went from 19,533 to 18,872 iterations
+(``linearity``, slow, sample 4), 23,433 to 20,749 (fast, sample 1), 31,882 to
+18,452 (``gain``, slow, sample 1), 30,848 to 18,803 (fast, sample 1), 28,928 to
+24,037 (``model``, slow, sample 1) and 30,579 to 22,527 (fast, sample 4). ``whole``
+went from 10,013 to 7,051 at slow and from 8,912 to 6,093 at fast, both counted
+before ``noopiter``. ``startup`` took 314 and 316 s at slow and fast.
+
+We estimate the sign-off from these runs: each bench's processor time before,
+averaged over the corners measured, times its runs in CI, and after, the part
+beyond the 11 s of reading the netlist scaled by the bench's ratio of Newton
+iterations. That gives about 400 processor-minutes before and 313 after at this
+machine's load, 22 % less, or some 227 on the scale of run G (commit b18e326,
+290 processor-minutes, 41 minutes on 8 cores). ``flow``, ``logic``, ``gate_load``,
+the source array's DRC, LVS and extraction, and the Python tests were not timed
+here. ``linearity`` is now 42 % of the total, ``gain`` 25 % and ``model`` 22 %.
+
+Where the time goes
+   Every run first reads and expands its netlist in 10 to 13 s, of which 7 to 9 s
+   is the expansion of some 1,490 transistors with their mismatch parameters
+   (264,000 lines). Every operating point then needs dynamic gmin stepping,
+   1,100 to 2,300 Newton iterations (12 to 25 s), and 4,700 at slow in the model
+   bench, where gmin stepping fails and source stepping finds it. An AC analysis
+   solves its own operating point, so the loop benches solved one for each AC
+   run and another for their DC readings.
+
+   In the stepped sweeps a code change costs about 70 iterations and its 0.6 µs
+   hold about 12 (16 codes held 1.2 µs took 188 iterations more than at
+   0.6 µs). The change spends them on about five points across the edge, at some
+   nine iterations each, and on about ten points after it, where ngspice restarts
+   from a step of 0.07 to 0.15 ns at the breakpoint that ends the edge and doubles
+   it up to the 100 ns limit. Loading the device models takes 70 to 75 % of the
+   analysis time, KLU's factorisation 10 %, the solution 3 % and the truncation
+   error 4 to 5 %.
+
+   The drawn array makes an iteration about 20 % dearer than the schematic array
+   (``linearity``, tt, sample 1: 12.1 against 10.1 ms, 8,514 against 7,813
+   equations, 61,079 against 51,065 nonzeros) with about the same number of
+   iterations (22,137 against 22,872). Of its 4,044 capacitors, 2,703 are under
+   0.1 fF and hold 0.24 % of its capacitance; leaving them out made no difference
+   to the time. Its 140 dummy transistors, every terminal on vdd, add 700
+   equations and 9 % of the transistors that are evaluated at every iteration,
+   but leaving them out saved only 1.5 % of a linearity transient (side by side,
+   tt, sample 1). The coupling between its nets costs more: against the schematic
+   array, KLU's factorisation takes 42 % longer, the truncation error 81 % and the
+   device load 11 %.
+
+   In ``gain`` the readings cost 1,400 to 1,600 iterations of operating point and
+   2,700 to 2,900 of transient, the sweep 1,200 to 2,300 and 24,600 to 27,800. In
+   ``model`` the readings cost 3,500 to 4,100 and the sweep 16,000 to 24,000, after
+   two operating points of 1,100 to 4,700 each.
+
+What was changed
+   - ``gain``, ``model`` and ``linearity`` integrate with ``trtol=40`` (``gain``
+     had the default 7, the others 20). The gain error after trim moved by 0.004 %
+     at most (fast, sample 1), the model's ``inl_error_lsb`` by 0.0008 LSB (fast,
+     sample 4), INL by 0.0007 LSB, DNL by 0.0004 LSB, the offset by 0.001 mV and
+     ``buffer_fit_mv`` by 0.0013 mV (linearity at tt sample 1, slow samples 4
+     and 10, fast sample 1). No trim code changed.
+   - ``model`` runs its readings and its sweep as one transient, the sweep 30 µs
+     after the readings, which spares an operating point and a ``reset``.
+   - ``whole`` and ``sequence`` set ``xtrtol=20``: ngspice cut their ``trtol`` to
+     1 because of the logic's XSPICE models. ``error_lsb`` moved by 4e-6 LSB and
+     the sequence's readings not at all.
+   - ``buffer_loop`` and ``bias_loop`` read their DC levels from the operating
+     points that their AC runs keep (``keepopinfo``): four operating points instead
+     of six, two instead of three, the same figures.
+   - The solver skips the plain Newton try of every operating point
+     (``noopiter``), which failed in every bench: 101 iterations less each, the
+     same operating point to the last digit.
