@@ -707,7 +707,11 @@ Where the time goes
    from a step of 0.07 to 0.15 ns at the breakpoint that ends the edge and doubles
    it up to the 100 ns limit. Loading the device models takes 70 to 75 % of the
    analysis time, KLU's factorisation 10 %, the solution 3 % and the truncation
-   error 4 to 5 %.
+   error 4 to 5 %. The time of an iteration follows the transistor count: 19 idle
+   copies of the steering cell (570 transistors, 3,194 equations) added 50 % to
+   the transient of a 16-code linearity run, about 10 µs a transistor and
+   iteration. Of the 1,490 transistors, the array holds 685, the steering cells
+   570, the trim ladder 138 and the rest of the DAC 97.
 
    The drawn array makes an iteration about 20 % dearer than the schematic array
    (``linearity``, tt, sample 1: 12.1 against 10.1 ms, 8,514 against 7,813
