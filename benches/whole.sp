@@ -85,7 +85,7 @@ cload vout 0 20p
 
 .control
 * With XSPICE models present ngspice cuts trtol to 1 unless xtrtol says otherwise. Every
-* level here is read after the switching has settled, so 20 serves, as in linearity.
+* level here is read after the switching has settled, so 20 serves.
 set xtrtol=20
 save v(vout) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 5n 53.01u 0 50n
