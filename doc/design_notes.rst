@@ -734,9 +734,9 @@ What was changed
    - ``gain``, ``model`` and ``linearity`` integrate with ``trtol=40`` (``gain``
      had the default 7, the others 20). The gain error after trim moved by 0.004 %
      at most (fast, sample 1), the model's ``inl_error_lsb`` by 0.0008 LSB (fast,
-     sample 4), INL by 0.0007 LSB, DNL by 0.0004 LSB, the offset by 0.001 mV and
-     ``buffer_fit_mv`` by 0.0013 mV (linearity at tt sample 1, slow samples 4
-     and 10, fast sample 1). No trim code changed.
+     sample 4), INL by 0.0007 LSB, DNL by 0.0005 LSB, the offset by 0.001 mV and
+     ``buffer_fit_mv`` by 0.0018 mV (linearity at tt samples 1 and 2, slow
+     samples 1, 4 and 10, fast sample 1). No trim code changed.
    - ``model`` runs its readings and its sweep as one transient, the sweep 30 µs
      after the readings, which spares an operating point and a ``reset``.
    - ``whole`` and ``sequence`` set ``xtrtol=20``: ngspice cut their ``trtol`` to
