@@ -19,8 +19,11 @@ xsw vdd_buf asleep vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.3 nf=10 ad=29 as=34
 * drains what leakage there is
 xsd vdd_buf asleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output clamp, 50 ohm against 20 pF
-xclamp vout held vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* output clamp, 12 ohm against 20 pF
+* The buffer pushes up to 120 uA into the clamp for a few hundred ns when its supply
+* switch closes. At 50 ohm that lifted vout by 6.9 mV at fast in a brown-out, where the
+* supply is still rising as the buffer powers.
+xclamp vout held vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * feedback bias until ready
 * About 3 uA flows into the divider tap through 220 kohm and a diode, so the powered

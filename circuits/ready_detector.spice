@@ -135,15 +135,25 @@ xtdd tbias tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58
 xtdm tsink tbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtds timer settled tsink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * re-arm, L 0.5 so that the off devices leak nothing against the one-unit sink at fast
-* A low supply re-arms through a capacitor: the falling edge of supply_ok holds the pfet on
-* for about 0.3 us, ample for 0.8 pF, and at DC the pfet is always off. Driven directly,
-* it made ngspice's DC solution fail on the way through gmin stepping at code 128.
 xtre timer enabled vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrs timer rearm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 0.3 pF
-xtrc supply_ok rearm sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xtrp rearm vss trm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrq trm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* re-arm pulse on a falling supply_ok, about 200 ns
+* rearm is low only while supply_low is high and the delayed copy of supply_ok is still
+* high. At DC the copy equals supply_ok, so the pulse never fires, and gmin stepping pulls
+* the copy toward vss, which holds the pulse off as well. A re-arm driven from supply_low
+* itself, and one coupled through a capacitor against a weak pull-up, both let gmin
+* stepping fire it part way through and lost the DAC's operating point.
+* four w 0.69 pieces, 200 kohm, into 1 pF
+xtd1 supply_ok td1 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xtd2 td1 td2 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xtd3 td2 td3 vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xtd4 td3 ok_delayed vss sky130_fd_pr__res_high_po w=0.69 l=102.54
+xtdc ok_delayed vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xtpa rearm supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtpb rearm ok_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtna rearm supply_low trn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtnb trn ok_delayed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * asleep, from a high threshold on the timer
 * The weak nfet puts the trip just under vdd less a pfet threshold, about 2 us ahead of
