@@ -3,6 +3,7 @@
 
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -77,19 +78,9 @@ def staircase(values, holds):
     return points
 
 
-def deck(header, netlist):
-    steps = len(READ_HOLDS_US)
-    index = staircase(list(range(steps)), READ_HOLDS_US)
-    # A PWL source and not a B source on the index: with a B source there, behind a 0 V
-    # source, and the ready detector in the circuit, the sweep's time step stayed near
-    # 5 ps from the first code step on (0.3 us of sweep in 90 s at tt, against 1.5 us in
-    # 21 s with the PWL source).
-    force = staircase([TEST_PIN] * (steps - 1) + [0.0], READ_HOLDS_US)
-    codes = list(SWEEP_CODES)
-    code = staircase(codes, [SWEEP_HOLD_US] * len(codes))
-    tests = "\n".join(f"btest{k} test_drive{k} 0 v = abs(v(index) - {k}) < 0.5 ? v(reading) : 0\n"
-                      f"rtest{k} test_drive{k} tst{k} 1k" for k in range(SOURCES))
-    return f"""* krisetdac gain: test-mode readings, trim code and sweep in one ngspice
+def preamble(header, netlist, title):
+    """The deck up to its stimulus: the readings' supply and temperature, the phase and trim parameters, the DUT."""
+    return f"""* {title}
 .include {header}
 .temp {READ_TEMP}
 .param vdd={READ_VDD}
@@ -99,8 +90,27 @@ def deck(header, netlist):
 * Every figure is read after the switching has settled, so the truncation error of the
 * switching itself is allowed about six times the default, as in linearity.
 .options trtol=40
+"""
 
-* analysis in hand, phase 0 or 1
+
+def reading_sources(also=None, pin_reference="0"):
+    """The readings' index, test lines and test pin, frozen in phase 1.
+
+    also(k) is an expression added to test line k's drive, and the pin source sits on
+    pin_reference, for a bench that reads the test pin again in phase 1."""
+    steps = len(READ_HOLDS_US)
+    index = staircase(list(range(steps)), READ_HOLDS_US)
+    # A PWL source and not a B source on the index: with a B source there, behind a 0 V
+    # source, and the ready detector in the circuit, the sweep's time step stayed near
+    # 5 ps from the first code step on (0.3 us of sweep in 90 s at tt, against 1.5 us in
+    # 21 s with the PWL source).
+    force = staircase([TEST_PIN] * (steps - 1) + [0.0], READ_HOLDS_US)
+    selected = [f"abs(v(index) - {k}) < 0.5 ? v(reading) : 0" for k in range(SOURCES)]
+    if also:
+        selected = [f"({expression}) + ({also(k)})" for k, expression in enumerate(selected)]
+    tests = "\n".join(f"btest{k} test_drive{k} 0 v = {expression}\n"
+                      f"rtest{k} test_drive{k} tst{k} 1k" for k, expression in enumerate(selected))
+    return f"""* analysis in hand, phase 0 or 1
 * A parameter in a B source's expression is pasted in as text under the kit's compatibility
 * mode, so the B sources read the phase as these node voltages.
 vreading reading 0 {{vdd * (1 - phase)}}
@@ -112,8 +122,15 @@ vsweeping sweeping 0 {{vdd * phase}}
 btref tref_drive 0 v = v(index) > {SOURCES - 0.5} ? v(vdd) : 0
 rtref tref_drive tref 1k
 * the test pin at 0.3 V, then 0 V for the last reference step
-{pwl("vitest", "itest", force, "read_unit")}
+{pwl("vitest", "itest", force, "read_unit", pin_reference)}
+"""
 
+
+def deck(header, netlist):
+    codes = list(SWEEP_CODES)
+    code = staircase(codes, [SWEEP_HOLD_US] * len(codes))
+    return f"""{preamble(header, netlist, "krisetdac gain: test-mode readings, trim code and sweep in one ngspice")}
+{reading_sources()}
 * sweep (phase 1): every source steered by the code, the test pin held at 0.3 V
 {pwl("vcode", "code", code, "sweep_unit")}
 xcode code {ENABLES} sweeping code_sweep
@@ -129,28 +146,61 @@ def phase_conditions(levels, vdd, temp, name):
     return found_vdd, found_temp
 
 
-def readings(spice, folder):
+def readings(spice, path):
     spice.command("save v(index) i(vitest) v(temperature) v(vdd)")
     spice.command(f"tran 20n {sum(READ_HOLDS_US):g}u 0 {READ_STEP_NS}n")
-    spice.command(f"wrdata {folder}/readings.txt v(index) i(vitest) v(temperature) v(vdd)")
-    _, levels = held_levels(read_table(folder / "readings.txt", 8), len(READ_HOLDS_US))
+    spice.command(f"wrdata {path} v(index) i(vitest) v(temperature) v(vdd)")
+    _, levels = held_levels(read_table(path, 8), len(READ_HOLDS_US))
     conditions = phase_conditions(levels, READ_VDD, READ_TEMP, "readings")
     currents = levels[:, 0]
     return currents[:SOURCES], currents[SOURCES], currents[SOURCES + 1], conditions
 
 
-def sweep(spice, folder, code, vdd, temp):
+@dataclass
+class Trim:
+    code: int
+    clipped: bool
+    tap_ohms: float
+    unit_amps: float
+    read_vdd: float
+    read_temp: float
+
+
+def trim_die(spice, path):
+    """The readings at 1.80 V and 27 C, written to path, and the trim code that they give."""
+    sources, reference_high, reference_low, (vdd, temp) = readings(spice, path)
+    tap = trim.tap_resistance(reference_low, reference_high, TEST_PIN, BOTTOM_SWITCH_OHMS)
+    unit = trim.unit_current(sources)
+    code, clipped = trim.trim_code(tap, unit, READ_CODE, LSB_OUT)
+    return Trim(code, clipped, tap, unit, vdd, temp)
+
+
+def enter_sweep(spice, code, vdd, temp):
+    """Phase 1 on the same die: the trim code, the corner's supply and temperature, phase 1's time scale."""
     for name, value in (("phase", 1), ("trim", code), ("vdd", vdd), ("read_unit", FROZEN), ("sweep_unit", "1u")):
         spice.command(f"alterparam {name}={value}")
     spice.command("reset")
     # reset reloads the deck's .temp, so the corner's temperature is set after it
     spice.command(f"option temp={temp}")
+
+
+def gain_error(codes, vout):
+    """Best-fit slope error of the buffered output over codes 16 to 255, in percent of 0.6 V / 256."""
+    codes, vout = np.asarray(codes, dtype=float), np.asarray(vout, dtype=float)
+    upper = codes >= FIT_FIRST
+    if not np.array_equal(codes[upper], np.arange(FIT_FIRST, 256)):
+        raise MeasureError(f"the gain needs every code from {FIT_FIRST} to 255")
+    return (best_fit(codes[upper], vout[upper])[0] / LSB_OUT - 1) * 100
+
+
+def sweep(spice, folder, code, vdd, temp):
+    enter_sweep(spice, code, vdd, temp)
     spice.command("save v(code) v(vout) v(temperature) v(vdd)")
     spice.command(f"tran 10n {len(SWEEP_CODES) * SWEEP_HOLD_US:g}u 0 {SWEEP_STEP_NS}n")
     spice.command(f"wrdata {folder}/sweep.txt v(code) v(vout) v(temperature) v(vdd)")
     codes, levels = held_levels(read_table(folder / "sweep.txt", 8), 256, first=FIT_FIRST)
     conditions = phase_conditions(levels, vdd, temp, "sweep")
-    return best_fit(codes, levels[:, 0])[0], conditions
+    return gain_error(codes, levels[:, 0]), conditions
 
 
 def main():
@@ -162,26 +212,22 @@ def main():
     try:
         spice = Session(folder / "gain.log")
         spice.command(f"source {folder}/gain.sp")
-        sources, reference_high, reference_low, read_at = readings(spice, folder)
-        tap = trim.tap_resistance(reference_low, reference_high, TEST_PIN, BOTTOM_SWITCH_OHMS)
-        unit = trim.unit_current(sources)
-        code, clipped = trim.trim_code(tap, unit, READ_CODE, LSB_OUT)
-        trimmed, swept_at = sweep(spice, folder, code, vdd, temp)
+        found = trim_die(spice, folder / "readings.txt")
+        error_pct, swept_at = sweep(spice, folder, found.code, vdd, temp)
     except (MeasureError, SpiceError) as error:
         sys.exit(f"error: gain: {error}")
     finally:
         if spice:
             spice.close()
-    print(f"read_vdd_v = {read_at[0]:.6g}")
-    print(f"read_temp_c = {read_at[1]:.6g}")
+    print(f"read_vdd_v = {found.read_vdd:.6g}")
+    print(f"read_temp_c = {found.read_temp:.6g}")
     print(f"sweep_vdd_v = {swept_at[0]:.6g}")
     print(f"sweep_temp_c = {swept_at[1]:.6g}")
-    print(f"trim_code = {code}")
-    print(f"trim_clipped = {int(clipped)}")
-    print(f"tap_kohm = {tap / 1e3:.6g}")
-    print(f"unit_na = {unit * 1e9:.6g}")
-    print(f"gain_error_pct = {(trimmed / LSB_OUT - 1) * 100:.6g}")
-
+    print(f"trim_code = {found.code}")
+    print(f"trim_clipped = {int(found.clipped)}")
+    print(f"tap_kohm = {found.tap_ohms / 1e3:.6g}")
+    print(f"unit_na = {found.unit_amps * 1e9:.6g}")
+    print(f"gain_error_pct = {error_pct:.6g}")
 
 if __name__ == "__main__":
     main()

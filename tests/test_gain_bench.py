@@ -4,7 +4,7 @@ import pytest
 from benches import gain
 from benches.session import Session, SpiceError, errors
 from analysis.measure import MeasureError
-from analysis.post import held_levels
+from analysis.post import FIT_FIRST, LSB_OUT, held_levels
 
 DIE = """* one drawn resistor
 .option seed={seed}
@@ -89,3 +89,26 @@ def test_held_levels_from_a_first_step():
     assert list(levels[:, 0]) == [21, 31]
     with pytest.raises(MeasureError):
         held_levels(np.array(rows, dtype=float)[:4], 4, first=2)
+
+
+def test_gain_error_is_the_slope_from_code_16_up():
+    codes = np.arange(256, dtype=float)
+    high = 1.004 * LSB_OUT * codes + 5e-3
+    # a shortfall under code 16 must not move the figure
+    high[:FIT_FIRST] += 20e-3 * np.exp(-codes[:FIT_FIRST] / 4)
+    assert gain.gain_error(codes, high) == pytest.approx(0.4, abs=1e-9)
+    assert gain.gain_error(codes[FIT_FIRST:], high[FIT_FIRST:]) == pytest.approx(0.4, abs=1e-9)
+    assert gain.gain_error(codes, 0.996 * LSB_OUT * codes) == pytest.approx(-0.4, abs=1e-9)
+    with pytest.raises(MeasureError):
+        gain.gain_error(np.delete(codes, 100), np.delete(high, 100))
+    with pytest.raises(MeasureError):
+        gain.gain_error(codes, np.where(codes == 200, np.nan, high))
+
+
+def test_reading_sources_take_a_second_drive_and_pin_reference():
+    plain = gain.reading_sources()
+    assert "btest3 test_drive3 0 v = abs(v(index) - 3) < 0.5 ? v(reading) : 0\n" in plain
+    assert "vitest itest 0 pwl " in plain
+    both = gain.reading_sources(also=lambda k: f"v(extra{k})", pin_reference="base")
+    assert "btest3 test_drive3 0 v = (abs(v(index) - 3) < 0.5 ? v(reading) : 0) + (v(extra3))\n" in both
+    assert "vitest itest base pwl " in both
