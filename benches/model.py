@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""krisetdac model against transistors: parameters and the 256-code sweep from one transient, one die."""
+"""krisetdac model against transistors, and the gain after trim, from one die in one ngspice."""
 
 import os
 import sys
@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from analysis.measure import MeasureError, largest_difference, linearity  # noqa: E402
 from analysis.post import held_levels, read_table  # noqa: E402
-from benches.gain import DUT, SOURCES, phase_conditions, pwl, staircase  # noqa: E402
+from benches import gain  # noqa: E402
+from benches.gain import SOURCES, phase_conditions, pwl, staircase  # noqa: E402
 from benches.session import Session, SpiceError  # noqa: E402
 from model import dac  # noqa: E402
 
@@ -36,22 +37,30 @@ QUIET = -1
 READ_HOLDS_US = [0.2] + SOURCE_HOLDS_US + [PIN_MOVE_US] + SOURCE_HOLDS_US + list(BUFFER_HOLDS_US)
 READ_END_US = sum(READ_HOLDS_US)
 
-# sweep: codes 0 to 255 at the load node only. A binary source's drain on the drawn array
-# still moves the load node by 0.1 LSB 0.18 us after its edge, so each code is held 0.5 us.
-# The code goes up one at a time: the decoder follows the code voltage, so a jump of many
-# codes would toggle every source in between within one edge.
-SWEEP_CODES = list(range(dac.CODES))
+# sweep: codes 255 down to 0, the load node and the buffered output. A binary source's drain
+# on the drawn array still moves the load node by 0.1 LSB 0.18 us after its edge, so each
+# code is held 0.5 us. The code steps down so that the buffer reaches every code from 16
+# up from above, as in linearity and gain. It moves one code at a time because the
+# decoder follows the code voltage, and a jump of many codes would toggle every source in
+# between within one edge.
+SWEEP_CODES = list(range(dac.CODES - 1, -1, -1))
 SWEEP_HOLDS_US = [0.5] * dac.CODES
 SWEEP_ENABLES = " ".join(f"sweep_en{k}" for k in range(SOURCES))
 
-# The sweep follows the readings in the same transient, which spares a second operating
-# point. It starts 30 us after them, at code 0: the drains of the binary sources keep
-# a memory of the readings for tens of microseconds at fast, and 5 us after them codes
-# 10 to 20 still read up to 0.01 LSB away from a sweep started from its own operating
-# point (sample 4), 0.001 LSB after 25 us.
+# The sweep follows the readings in the same transient, which spares an operating point.
+# The code sits at 255 through the readings with the decoder unpowered, and the decoder's
+# supply rises at their end. The first code is read 30 us later: the drains of the binary
+# sources keep a memory of the readings for tens of microseconds at fast (up to 0.01 LSB
+# at codes 10 to 20 read 5 us after them, sample 4, 0.001 LSB after 25 us).
 SETTLE_US = 30
 SWEEP_START_US = READ_END_US + SETTLE_US
 STEP_NS = 100
+
+
+def corner_test(k):
+    """Test line k's drive in phase 1: source k at steps k and 20 + k of the corner's readings."""
+    return (f"(abs(v(corner_index) - {k}) < 0.5 || abs(v(corner_index) - {SECOND_PASS + k}) < 0.5)"
+            " ? v(vdd) : 0")
 
 
 def deck(header, netlist, vdd):
@@ -59,44 +68,37 @@ def deck(header, netlist, vdd):
     index = staircase(list(range(QUIET, steps - 1)), READ_HOLDS_US)
     force = staircase([PIN_HIGH] * (1 + SOURCES) + [PIN_LOW] * (1 + SOURCES) + [PIN_HIGH] * len(BUFFER_CODES),
                       READ_HOLDS_US)
-    # a point at the end of the readings puts a time point there for the last of them
-    sweep_code = [(0.0, SWEEP_CODES[0]), (READ_END_US, SWEEP_CODES[0])] + [
+    pin_move = [(time, value - gain.TEST_PIN) for time, value in force]
+    decoder = [(0.0, 0.0), (READ_END_US, 0.0), (READ_END_US + gain.EDGE_NS / 1e3, vdd)]
+    sweep_code = [(0.0, SWEEP_CODES[0])] + [
         (SWEEP_START_US + time, code) for time, code in staircase(SWEEP_CODES, SWEEP_HOLDS_US)]
     quiet = [0.0] * (2 + 2 * SOURCES)
     buffer_enables = [dac.enables(code) for code in BUFFER_CODES]
     read_enables = "\n".join(
         pwl(f"vread_en{k}", f"en{k}", staircase(quiet + [vdd * on[k] for on in buffer_enables], READ_HOLDS_US),
-            "1e-6", f"sweep_en{k}") for k in range(SOURCES))
-    tests = "\n".join(f"btest{k} test_drive{k} 0 v = (abs(v(index) - {k}) < 0.5 || abs(v(index) - {SECOND_PASS + k}) < 0.5)"
-                      " ? v(vdd) : 0\n"
-                      f"rtest{k} test_drive{k} tst{k} 1k" for k in range(SOURCES))
-    return f"""* krisetdac model: test-mode and buffer readings, then the sweep at the load node
-.include {header}
-.include {netlist}
-.param trim=16
-{DUT}
-* Every figure is read after the switching has settled, so the truncation error of the
-* switching itself is allowed about six times the default, as in linearity.
-.options trtol=40
-
-* readings: one source at a time to the test pin at 0.3 V, then again at 0 V, then the buffer
-{pwl("vindex", "index", index, "1e-6")}
-{tests}
-rtref tref 0 1k
-{pwl("vitest", "itest", force, "1e-6")}
+            "sweep_unit", f"sweep_en{k}") for k in range(SOURCES))
+    title = "krisetdac model: trim readings at 1.80 V and 27 C, then readings and the sweep at the corner"
+    return f"""{gain.preamble(header, netlist, title)}
+{gain.reading_sources(also=corner_test, pin_reference="pin_base")}
+* readings at the corner (phase 1): one source at a time to the test pin at 0.3 V, then
+* again at 0 V, then the buffer. The pin moves from the level where the trim readings
+* leave it.
+{pwl("vcorner_index", "corner_index", index, "sweep_unit")}
+{pwl("vpin_move", "pin_base", pin_move, "sweep_unit")}
 
 * enables: the readings' four codes in series with the sweep's decoder, each at 0 while
 * the other drives
 {read_enables}
-{pwl("vsweep_code", "code", sweep_code, "1e-6")}
-xcode code {SWEEP_ENABLES} vdd code_sweep
+{pwl("vdecoder", "decoder", decoder, "sweep_unit")}
+{pwl("vsweep_code", "code", sweep_code, "sweep_unit")}
+xcode code {SWEEP_ENABLES} decoder code_sweep
 .end
 """
 
 
 def simulate(spice, folder):
-    readings = f"v(index) i(vitest) {LOAD_PROBE} v(vout) v(temperature) v(vdd)"
-    sweep = f"v(code) {LOAD_PROBE} v(temperature) v(vdd)"
+    readings = f"v(corner_index) i(vitest) {LOAD_PROBE} v(vout) v(temperature) v(vdd)"
+    sweep = f"v(code) {LOAD_PROBE} v(vout) v(temperature) v(vdd)"
     spice.command(f"save {readings} v(code)")
     spice.command(f"tran 10n {SWEEP_START_US + sum(SWEEP_HOLDS_US):g}u 0 {STEP_NS}n")
     spice.command(f"wrdata {folder}/readings.txt {readings}")
@@ -119,10 +121,10 @@ def readings(folder, vdd, temp):
 
 
 def sweep(folder, vdd, temp):
-    data = window(read_table(folder / "sweep.txt", 8), SWEEP_START_US * 1e-6, np.inf)
+    data = window(read_table(folder / "sweep.txt", 10), SWEEP_START_US * 1e-6, np.inf)
     codes, levels = held_levels(data, dac.CODES)
     phase_conditions(levels, vdd, temp, "sweep")
-    return codes, levels[:, 0]
+    return codes, levels[:, 0], levels[:, 1]
 
 
 def parameters(high, low, load_v, out_v):
@@ -143,13 +145,16 @@ def main():
     try:
         spice = Session(folder / "model.log")
         spice.command(f"source {folder}/model.sp")
+        trimmed = gain.trim_die(spice, folder / "trim_readings.txt")
+        gain.enter_sweep(spice, trimmed.code, vdd, temp)
         simulate(spice, folder)
         high, low, load_v, out_v = readings(folder, vdd, temp)
         found = parameters(high, low, load_v, out_v)
-        codes, transistors = sweep(folder, vdd, temp)
+        codes, transistors, buffered = sweep(folder, vdd, temp)
         modelled, _ = dac.transfer(found)
         measured, predicted = linearity(codes, transistors), linearity(codes, modelled)
         error = largest_difference(predicted["inl"], measured["inl"])
+        error_pct = gain.gain_error(codes, buffered)
     except (MeasureError, SpiceError) as failure:
         sys.exit(f"error: model: {failure}")
     finally:
@@ -168,6 +173,13 @@ def main():
     print(f"buffer_offset_mv = {found.buffer_offset_v * 1e3:.6g}")
     print(f"floor_mv = {found.floor_v * 1e3:.6g}")
     print(f"floor_decay_mv = {found.floor_decay_v * 1e3:.6g}")
+    print(f"read_vdd_v = {trimmed.read_vdd:.6g}")
+    print(f"read_temp_c = {trimmed.read_temp:.6g}")
+    print(f"trim_code = {trimmed.code}")
+    print(f"trim_clipped = {int(trimmed.clipped)}")
+    print(f"tap_kohm = {trimmed.tap_ohms / 1e3:.6g}")
+    print(f"read_unit_na = {trimmed.unit_amps * 1e9:.6g}")
+    print(f"gain_error_pct = {error_pct:.6g}")
     for k in range(SOURCES):
         print(f"error_pct_s{k} = {found.errors[k] * 100:.6g}")
     for k in range(SOURCES):

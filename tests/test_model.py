@@ -150,6 +150,18 @@ def test_largest_difference_picks_either_sign_in_either_order():
         largest_difference(a, np.array([0.0, np.nan, 0.0, 0.0]))
 
 
+def pwl_values(text, name):
+    """Times and values of a PWL source in a deck, the times as multiples of its scale."""
+    line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+    words = line.split()[4:]
+    times = [float(word.strip("{}").split("*")[0]) for word in words[::2]]
+    return times, [float(word) for word in words[1::2]]
+
+
+def changes(values):
+    return [value for previous, value in zip([None] + values, values) if value != previous]
+
+
 def test_model_bench_reads_each_source_twice_then_four_codes():
     from benches import model as bench
 
@@ -157,14 +169,107 @@ def test_model_bench_reads_each_source_twice_then_four_codes():
     text = bench.deck("header.spice", "cells.spice", 1.8)
     # the quiet step, where the index stays through the sweep, and the pin's move select no source
     for k in range(19):
-        assert f"(abs(v(index) - {k}) < 0.5 || abs(v(index) - {20 + k}) < 0.5)" in text
+        assert f"(abs(v(corner_index) - {k}) < 0.5 || abs(v(corner_index) - {20 + k}) < 0.5)" in text
     assert bench.QUIET == -1 and bench.SECOND_PASS == 20
-    line = next(line for line in text.splitlines() if line.startswith("vitest "))
-    pin = [float(word) for word in line.split()[5::2]]
-    assert [value for previous, value in zip([None] + pin, pin) if value != previous] == [0.3, 0.0, 0.3]
+    # the trim readings leave the pin at 0.3 V, and the corner's readings move it from there
+    _, pin = pwl_values(text, "vitest")
+    assert changes(pin) == [0.3, 0.0]
+    _, move = pwl_values(text, "vpin_move")
+    assert changes([round(0.3 + value, 9) for value in move]) == [0.3, 0.0, 0.3]
+    assert "vitest itest pin_base " in text
     # s15 (bit 3) is on at codes 255 and 8 of the buffer readings, off at 64 and 0
-    line = next(line for line in text.splitlines() if line.startswith("vread_en15 "))
-    values = [float(word) for word in line.split()[5::2]]
-    levels = [value for previous, value in zip([None] + values, values) if value != previous]
-    assert levels == [0.0, 1.8, 0.0, 1.8, 0.0]
-    assert bench.SWEEP_CODES == list(range(256))
+    _, values = pwl_values(text, "vread_en15")
+    assert changes(values) == [0.0, 1.8, 0.0, 1.8, 0.0]
+
+
+def test_model_bench_sweeps_down_one_code_at_a_time_after_the_readings():
+    from benches import model as bench
+
+    text = bench.deck("header.spice", "cells.spice", 1.62)
+    times, codes = pwl_values(text, "vsweep_code")
+    assert codes[0] == 255 and changes(codes) == list(range(255, -1, -1))
+    # the code stays at 255 until the sweep starts
+    first_move = next(time for time, code in zip(times, codes) if code != 255)
+    assert first_move == pytest.approx(bench.SWEEP_START_US + bench.SWEEP_HOLDS_US[0] + 0.02)
+    # the decoder is unpowered through the readings and at the corner's supply before the first code is read
+    times, supply = pwl_values(text, "vdecoder")
+    assert supply[0] == 0 and supply[-1] == 1.62
+    rise = next(time for time, value in zip(times, supply) if value > 0)
+    assert bench.READ_END_US <= rise < bench.SWEEP_START_US
+    # phase 1's sources run on the sweep's time scale, which phase 0 freezes
+    for name in ("vcorner_index", "vpin_move", "vdecoder", "vsweep_code", "vread_en0"):
+        line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        assert "*sweep_unit}" in line and "read_unit" not in line
+
+
+def sweep_table(slope_error, first_us):
+    """A sweep.txt as the model bench writes it: the code held at 255 through the readings, then 255 down to 0."""
+    from benches import model as bench
+
+    rows, time = [], 0.0
+    # the readings leave other levels at code 255 that the sweep must not read
+    for _ in range(5):
+        rows.append((time, 255, 0.1, 0.2))
+        time += 1e-6
+    time = first_us * 1e-6
+    for code in bench.SWEEP_CODES:
+        load = code * 0.6 / 256 / 2
+        vout = (1 + slope_error) * 2 * load + 3e-3 + (2e-3 if code < 16 else 0.0)
+        for fraction in (0.5, 1.0):
+            rows.append((time + fraction * 0.5e-6, code, load, vout))
+        time += 0.5e-6
+    return np.array([[t, code, t, load, t, vout, t, 27.0, t, 1.8] for t, code, load, vout in rows])
+
+
+def test_model_sweep_gives_the_slope_error_of_the_buffered_output(tmp_path):
+    from benches import gain, model as bench
+
+    np.savetxt(tmp_path / "sweep.txt", sweep_table(-0.003, bench.SWEEP_START_US))
+    codes, load, vout = bench.sweep(tmp_path, 1.8, 27)
+    assert list(codes) == list(range(256))
+    assert load[255] == pytest.approx(255 * 0.6 / 512)
+    assert gain.gain_error(codes, vout) == pytest.approx(-0.3, abs=1e-9)
+    assert linearity(codes, load)["inl_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_sweep_refuses_a_broken_table(tmp_path):
+    from benches import model as bench
+
+    with pytest.raises(MeasureError):
+        bench.sweep(tmp_path, 1.8, 27)
+    table = sweep_table(0.0, bench.SWEEP_START_US)
+    np.savetxt(tmp_path / "sweep.txt", table[:, :8])
+    with pytest.raises(MeasureError):
+        bench.sweep(tmp_path, 1.8, 27)
+    # a sweep that stops early misses the codes at the bottom
+    np.savetxt(tmp_path / "sweep.txt", table[table[:, 1] > 3])
+    with pytest.raises(MeasureError):
+        bench.sweep(tmp_path, 1.8, 27)
+    # a code seen only before the sweep starts does not count
+    early = table[:1].copy()
+    early[:, 1] = 7
+    np.savetxt(tmp_path / "sweep.txt", np.vstack([early, table[table[:, 1] != 7]]))
+    with pytest.raises(MeasureError):
+        bench.sweep(tmp_path, 1.8, 27)
+    # readings at the wrong supply
+    table[:, 9] = 1.62
+    np.savetxt(tmp_path / "sweep.txt", table)
+    with pytest.raises(MeasureError):
+        bench.sweep(tmp_path, 1.8, 27)
+    (tmp_path / "sweep.txt").write_text("0 255 0 0.1\nnot a number\n")
+    with pytest.raises(MeasureError):
+        bench.sweep(tmp_path, 1.8, 27)
+
+
+def test_model_bench_takes_the_trim_readings_of_the_gain_bench():
+    from benches import gain, model as bench
+
+    merged = bench.deck("header.spice", "cells.spice", 1.98).splitlines()
+    alone = gain.deck("header.spice", "cells.spice").splitlines()
+    for name in ("vindex ", "btref ", "vreading ", "vsweeping ", ".temp ", ".param vdd=", ".param phase="):
+        assert [line for line in merged if line.startswith(name)] == [line for line in alone if line.startswith(name)]
+    # the pin's source sits on the corner readings' offset, which is 0 V while phase 0 runs
+    pin = next(line for line in merged if line.startswith("vitest "))
+    assert pin.replace("vitest itest pin_base ", "vitest itest 0 ") == next(line for line in alone if line.startswith("vitest "))
+    times, offset = pwl_values("\n".join(merged), "vpin_move")
+    assert times[0] == 0 and offset[0] == 0
