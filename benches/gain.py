@@ -35,8 +35,8 @@ READ_HOLDS_US = [SOURCE_HOLD_US] * SOURCES + [REFERENCE_HOLD_US] * 2
 READ_STEP_NS = 100
 
 # sweep: codes 255 down to 16, so that code 16 is reached from above, as in linearity.
-# Each code change costs some 120 Newton iterations whatever the hold, and a hold of 0.3 us
-# moves the slope by under 0.01 % from one of 0.6 us, so holds stay short.
+# Each code change costs some 120 Newton iterations whatever the hold. A hold of 0.3 us
+# read the slope 0.03 to 0.05 % below one of 0.5 us (tt, sample 1, and fast, sample 4).
 SWEEP_HOLD_US = 0.3
 SWEEP_STEP_NS = 100
 SWEEP_CODES = range(255, FIT_FIRST - 1, -1)

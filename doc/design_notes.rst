@@ -674,6 +674,106 @@ Output conductance
    bends the INL by under 0.001 LSB, so the conductance is carried in the model
    but does not limit its agreement.
 
+The model bench gives the gain error on the mismatch samples
+   ``gain_mismatch`` and ``model_inl`` simulate the same fifteen dies, so the
+   model bench now serves both. It first takes the gain bench's test-mode
+   readings at 1.80 V and 27 °C with the same deck lines and the same trim
+   computation, then moves to the corner with that trim code through
+   ``alterparam`` and ``reset``, as the gain bench does. There it takes its own
+   readings, holds code 255 for 30 µs and steps the code down to 0, one code
+   every 0.5 µs, reading the load node and the buffered output. The sweep's
+   decoder is unpowered through the readings, and its supply rises at their
+   end with the code already at 255, so no code in between is run through the
+   enables. The model's INL
+   comparison does not depend on the full scale, so the trim code leaves it
+   alone. The gain error is the best-fit slope of the buffered output over
+   codes 16 to 255, each reached from above, computed by the gain bench's own
+   function. ``gain_error`` and ``gain_reference_offset`` stay on the gain
+   bench.
+
+   We compared the merged bench (commit eaa51ac) with the separate ``gain`` and
+   ``model`` benches (commit 270016c) on the same dies, each run with the
+   sign-off's header for the corner and sample and the drawn array extracted.
+   The merged runs at tt came from ``signoff sim`` at tt with two samples, the
+   others from a script that assembles the same header and netlist and adds
+   ngspice's ``rusage``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Die
+        - ``inl_error_lsb``, separate
+        - Merged
+        - Gain error, separate
+        - Merged
+        - Trim code, separate and merged
+      * - tt, sample 1
+        - 0.00805
+        - 0.00748
+        - -3.04 % (see below)
+        - 0.192 %
+        - 14, 14
+      * - tt, sample 2
+        - stopped after 22 minutes
+        - 0.00654
+        - stopped after 20 minutes
+        - -0.044 %
+        - not read, 19
+      * - slow, sample 1
+        - 0.00703
+        - 0.00907
+        - 0.334 %
+        - 0.351 %
+        - 14, 14
+      * - fast, sample 4
+        - 0.00954
+        - 0.00962
+        - -0.006 %
+        - 0.065 %
+        - 14, 14
+
+   The model figures agree within 0.0021 LSB. The merged run differs from the
+   separate one in the order of its codes, in its trim code and in the
+   readings that go before its sweep, and we did not separate their shares.
+   Every trim code read by both is the same. The worst gain sample of the last full
+   sign-off (tt, sample 1, 0.230 % in run G) is among the dies above.
+
+   The gain errors differ by up to 0.071 % (fast, sample 4), for two reasons.
+   The gain bench holds each code 0.3 µs and the merged bench 0.5 µs, and the
+   gain bench reads its first code 0.3 µs after the sweep's operating point,
+   which failed at tt, sample 1, and fast, sample 4 (next entry). A copy of the
+   gain bench with 0.5 µs holds and 30 µs at code 255 first read 0.192088 % at
+   tt, sample 1, against 0.192087 % merged, and 0.0708 % at fast, sample 4,
+   against 0.0650 %. With 0.3 µs holds and the same 30 µs the copy read 0.163 %
+   at tt, sample 1, so the short hold alone reads the gain 0.029 % low there.
+   At fast, sample 4, the separate bench's slope over codes 16 to 240, which
+   leaves out the late start, is 0.015 % against 0.067 % for the copy with
+   0.5 µs holds. The 0.5 µs hold is the one closer to settled, so the merged
+   bench keeps it. The rows left on the gain bench keep their 0.3 µs hold.
+
+The gain bench's sweep read a failed operating point
+   At tt, sample 1, the operating point of the gain bench's sweep failed gmin
+   and source stepping and fell back to a transient operating point, which left
+   the output at 0.118 V with code 255 applied. The sweep reads its first code
+   0.3 µs later, so codes 255 to 252 read 400, 217, 79 and 24 mV below the
+   line of the lower codes, and the gain error came out -3.04 %, against
+   0.192 % in the merged bench. With 30 µs at code 255 before the sweep the
+   same die read 0.163 %. At fast, sample 4, the same fallback left codes 255
+   to 253 3.5, 1.2 and 0.55 mV low. On the gain bench ``gain_mismatch`` would
+   have failed at tt, sample 1. The merged bench's operating points on these
+   dies converged (source stepping at tt, gmin stepping at fast), and its sweep
+   starts 70 µs after them in any case. The rows that stay on the gain bench
+   run without mismatch, and their operating points were not checked here.
+
+The separate benches stalled at tt, sample 2
+   The ``gain`` bench's sweep and the separate ``model`` bench's transient were
+   still running after 20 and 22 minutes at tt, sample 2, against about 4 and 6
+   minutes at sample 1, and were stopped. The merged bench finished the same
+   die in 286 s (``signoff sim``, tt, samples 1 and 2 side by side). At slow,
+   sample 1, the gain bench's sweep took 69,429 Newton iterations with 287
+   rejected time points, against 20,908 and 7 for the whole corner phase of the
+   merged bench. The cause was not found.
+
 Logic and its flow
 ------------------
 
@@ -920,3 +1020,54 @@ What was changed
    - The solver skips the plain Newton try of every operating point
      (``noopiter``), which failed in every bench: 101 iterations less each, the
      same operating point to the last digit.
+
+One run a die for the model and the gain on mismatch samples
+   With ``gain_mismatch`` on the model bench (commit eaa51ac), the gain bench
+   runs 5 times in CI instead of 20, and every model run adds the gain bench's
+   readings at 1.80 V and 27 °C, an operating point and a ``reset``. We counted
+   the runs of the comparison in the Model section with ngspice's ``rusage``,
+   two side by side at a load average of 3 to 5 on 8 cores.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Die
+        - ``gain``, Newton iterations
+        - Processor s
+        - ``model`` alone, iterations
+        - Processor s
+        - Merged, iterations
+        - Processor s
+      * - tt, sample 1
+        - 26,286
+        - 231
+        - 32,407
+        - 348
+        - not counted
+        - 252 (wall)
+      * - slow, sample 1
+        - 76,678
+        - 727
+        - 24,756
+        - 318
+        - 26,659
+        - 270
+      * - fast, sample 4
+        - 25,730
+        - 319
+        - 22,295
+        - 283
+        - 24,054
+        - 253
+
+   The trim readings cost the merged run 2,738 and 5,751 iterations (33 and
+   61 s of analysis at fast and slow), and its corner phase took 21,316 and
+   20,908 against 22,295 and 24,756 for the whole separate model run. A merged
+   run thus costs about what the separate model run did, 8 % more iterations
+   at fast and slow and less processor time at this load, which moves a run's
+   time by about 15 %. The saving is about the fifteen gain runs of the
+   mismatch row: 327, 775 and 349 s a die here, or 85 to 120 processor-minutes
+   for the fifteen dies at this load and some 60 to 90 on the scale of run G.
+   The high end comes from the gain bench's slow sweep at slow, sample 1, which
+   we did not see at the other corners and did not run on the other slow
+   samples. The total of the current design in CI was not measured here.

@@ -146,7 +146,9 @@ mismatch samples. R21 comes from the review of the model's plan.
        which leaves sigma 0.058 % unseen by test mode. The gain bench takes its
        readings and its sweep in one ngspice process through the shared
        library, so both see the same die, and checks the supply and
-       temperature that each analysis ran at. The reference loop's nulling
+       temperature that each analysis ran at. On the mismatch samples the
+       model bench takes the same readings and trim code before its own
+       readings and sweep, and gives the gain error from that sweep. The reference loop's nulling
        resistor went to 23 kΩ for the ladder's added 0.54 pF. With the drawn
        array and the ready detector on the loop, the output stage went to
        24 µA and the Miller capacitor to 5.4 pF, which keeps 63.3° or more at
