@@ -234,6 +234,69 @@ Buffer overshoot on the first code after the hold
    over about 1.5 µs, and ``startup_overshoot`` reads under 1 % at every
    corner.
 
+Supply rejection
+----------------
+
+The output followed the supply
+   At tt and code 128 a 50 mV supply dip with 100 ns edges (1.80 to 1.75 to
+   1.80 V) took ``vout`` from 0.300 V to 0.200 V and then to 0.435 V, and the
+   ladder top from 0.653 V to 0.446 V and 0.889 V (``supply_dip``, tt, commit
+   c931808). The reference amplifier's output stage was an nfet from vss with
+   its Miller capacitor back to the first stage, so above the loop's crossover
+   it held ``vbp`` still against vss while every unit's source moved with
+   vdd. Its rejection was 16.6 to 20.6 dB at 10 kHz, and at 1 MHz the output
+   moved more than the supply (``supply_rejection``, tt, slow and fast,
+   commit c931808). The amplifier is now a folded cascode into an lvt pfet
+   common-source stage from vdd, with its mirror also on vdd, so above the
+   local bandwidth the output stage looks like a diode from vdd and the
+   array's gate capacitance carries ``vbp`` with the supply. The same dip now
+   moves ``vout`` by at most 2.39 mV (0.2975 to 0.3022 V) and the ladder top
+   by 7.4 mV, and ``vout`` is back within half an LSB 0.07 µs after each edge
+   (``supply_dip``, tt, commit f398dba, crossed configuration).
+   The other bias lines that set a current from vdd hang from it in the same
+   way: the buffer's bias copies the units from ``vbp``, and the bias core's
+   line ``ib_amp`` is a pfet diode on vdd.
+
+Cascode gates on vss moved the units
+   With the new output stage alone, the 20 mV step at code 255 still moved
+   ``vout`` by 4.87 mV at tt and 5.90 mV at slow (``supply_step``, a first
+   cut that was not committed). The cascode gates sat on vss, so each unit's
+   drain node and the gate line's wiring to ``vbp`` moved against the supply.
+   The new ``cascode_bias`` block holds the gates at vss through 390 kΩ for
+   DC and carries them with the supply through 5 pF above about 80 kHz. A
+   clamp holds them at vss while the output is asleep, because a fast supply
+   ramp would otherwise lift them and cut off every cascode. The reference
+   column's shields in the source array were tied to vdd and coupled 0.27 pF
+   from the supply into the reference leg, which the loop then cancelled by
+   moving every unit; they now go to vss (commit 33b9e01). The step then read
+   1.70 to 2.13 mV over the corners (``supply_step``, commit 637253c).
+
+Start-up singular with a long cascode-bias diode
+   The folded cascode's bias diode was first one nfet of W 0.42, L 20. The
+   start-up transient at the slow corner stopped as singular at its first
+   time point. Two L 10 halves in series work (commit 13a1066). The folding
+   sinks went to W 4 at the same time, for headroom at the fast corner.
+
+A larger Miller capacitor left the test reading unsettled
+   At 6 pF the rejection near 1 MHz was better, but the loop slowed at the
+   test reading's reference step, where the ladder runs at half current: the
+   step was still 4e-5 off after 4.5 µs of its 5 µs hold. The capacitor is
+   back at 5.4 pF, and the step settles to 2e-5 (commit 637253c). The output
+   stage's nfet sink went to W 48, L 4 in the same commit, which keeps the
+   capacitance from ``vbp`` to vss small.
+
+What the new amplifier moved
+   Against the amplifier it replaced (run G at commit b18e326, and the same
+   benches at tt on the power-down branch before the merge), ``bias_pm`` went
+   from 68.4° at worst (fast) to 72.5° at fast, 76.6° at tt and 79.0° at slow,
+   with 78.4 to 89.3 dB of loop gain (``bias_loop``, commit 637253c). The
+   supply current at tt rose from 185.0 to 217.6 µA, because the output stage
+   draws 48 µA instead of 24 µA and the folding branches and their biases add
+   the rest (``supply``, tt, commit f398dba). ``settling`` at tt read 0.628 µs
+   before and 0.630 µs after (``settling``, tt, commits 189dad7 and f398dba).
+   The linearity figures over mismatch are in the results table of the README
+   from the final clean-clone run.
+
 Power-down, brown-out and the vref range
 ----------------------------------------
 
@@ -313,7 +376,8 @@ Operating point lost at code 128
    acts through a 0.3 pF capacitor from ``supply_ok``: a falling edge holds
    it on for about 0.3 µs, and at DC it is off. The operating point converges
    again by dynamic gmin stepping (``shutdown``, tt, slow and fast, commit
-   e60a2ac).
+   e60a2ac). That coupling did not hold once the new amplifier went in, as
+   the entry on the re-arm below describes.
 
 Brown-out seen at 1.38 V and the hold half re-armed
    In the first ``brownout`` run (tt) the supply fell to 1.20 V and came back,
@@ -363,6 +427,38 @@ Hysteresis on the supply gate lost the operating point at fast
    at tt on sample 2, ``linearity`` at slow on samples 1 and 2). We took the
    hysteresis out. The same trip now sees a falling supply, and there is no
    fold left in the gate for gmin stepping to cross.
+
+Re-arm through a capacitor lost the operating point with the new amplifier
+   Once the power-down branch and the new amplifier were merged, 10 of the 12
+   benches run at tt fell back to a transient operating point, and the
+   figures taken from them moved: the buffer's error at code 255 read
+   -1.08 mV instead of -0.023 mV, and ``settling`` 0.776 µs instead of
+   0.628 µs (``buffer_loop`` and ``settling``, tt, commit d07fdfd). Each
+   part converged alone. On the code-255 operating point, the old ready
+   detector converged by dynamic gmin stepping, and so did the new one with
+   its supply re-arm pfet taken out. The pfet's gate was coupled from
+   ``supply_ok`` through 0.3 pF against two long pfets of a few nA, and gmin
+   stepping pulled that gate down, so the re-arm fired part way through. A
+   pull-up of a few µA converged but shortened the pulse. The re-arm is now a
+   pulse from a NAND of ``supply_low`` and a copy of ``supply_ok`` delayed by
+   200 kΩ and 1 pF. At DC the copy equals ``supply_ok``, and gmin stepping
+   pulls it toward vss, which holds the pulse off. Every operating point of
+   the same benches then converged by dynamic gmin stepping, and the figures
+   came back (``buffer_loop`` -0.023 mV, ``settling`` 0.630 µs, tt, commit
+   f398dba).
+
+Buffer turn-on lifted the clamped output in a brown-out
+   With the new amplifier the ladder holds through the 1.20 V dip, so the
+   hold runs again as soon as the supply passes its trip on the way back up,
+   and the buffer is powered while the supply still rises. At fast the
+   buffer then pushed about 120 µA into the 50 Ω clamp for a few hundred ns,
+   and ``vout`` rose to 6.94 mV before ``ready`` (``brownout``, fast, the
+   ready detector of commit f398dba with the 50 Ω clamp). A switch gate that
+   falls slowly, from a weak pull-down, left 6.26 mV, because the buffer's
+   supply still rises within 100 ns once the switch conducts. The clamp is
+   now four times as wide (12 Ω), and the same case reads 1.74 mV
+   (``brownout``, fast, commit f398dba). ``startup_quiet`` at fast went from
+   1.59 to 1.12 mV with it.
 
 Feedback bias in power-down
    The 3 µA that feeds the buffer's divider tap until ``ready`` flowed from

@@ -9,7 +9,9 @@ it says otherwise. Findings R1 to R13 come from the first review of the plan,
 P1 to P3 from a second reading of the plan and the specification, and R14 to
 R20 from a review of the first circuit, which read its netlists, benches and
 waveforms from a clean-clone sign-off and ran the project's own benches on
-mismatch samples. R21 comes from the review of the model's plan.
+mismatch samples. R21 comes from the review of the model's plan, and R22 to
+R27 from a review of the built design with every row met, which also ran a
+supply step and a start-up at the top of the stated ``vref`` range.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +254,20 @@ mismatch samples. R21 comes from the review of the model's plan.
        load node. Block Monte Carlo runs serve only the yield record, which
        draws its own dies.
      - ``model_inl`` at tt, slow and fast, five samples each.
+   * - R22
+     - The output followed the supply. At tt and code 128 a 50 mV supply dip
+       with 100 ns edges took ``vout`` from 0.300 V to 0.200 V and then to
+       0.435 V, because the reference amplifier's nfet output stage held
+       ``vbp`` to vss above the loop's crossover while every unit's source
+       moved with vdd.
+     - high
+     - A folded-cascode first stage into a pfet output stage, both referenced
+       to vdd, and the cascode gate line carried with vdd above 80 kHz. The
+       same dip now moves ``vout`` by 2.39 mV.
+     - ``supply_rejection_10k``, ``supply_rejection_1m`` and ``supply_step``
+       at every corner; the dip itself in the crossed configuration
+       (``supply_dip``, run by hand); the planted fault on the cascode gate
+       line's capacitor.
    * - R23
      - The ready detector compared 9/23 of the supply with ``vref``, so at
        the slow corner with ``vref`` at 0.636 V, the top of the range the
@@ -285,3 +301,14 @@ mismatch samples. R21 comes from the review of the model's plan.
      - The datasheet requires both pins driven. Every bench drives
        ``enable`` through 1 kΩ.
      - Datasheet pin table.
+   * - R27
+     - CI took 41 to 50 minutes against its 30-minute aim, and a
+       ``linearity`` run on the extracted array took 307 to 383 s.
+     - medium
+     - The sweep benches integrate with a looser truncation tolerance, the
+       model bench runs its readings and sweep in one transient and also
+       serves ``gain_mismatch``, the logic benches set ``xtrtol``, and the
+       loop benches read their DC figures from the AC runs' operating points.
+       No row, corner or sample count changed.
+     - The design notes' time table, from the final clean-clone run, and the
+       pending list while the aim is missed.
