@@ -5,12 +5,15 @@ krisetdac is an 8-bit segmented current-steering DAC that sets the dynamic-volta
 A reference amplifier forces the 0.6 V bench reference across a res_high_po ladder, and its output `vbp` sets the gate of every unit current source, so the unit current is V/R. The 255 source units form 15 thermometer sources of 16 units and four binary sources of 8, 4, 2 and 1. Each source is steered to the 6 kΩ load, to the dump or to the test pin by three lvt switches whose make-before-break drivers keep one switch conducting through every change of state. The load, the ladder and the buffer's feedback divider are built from one matched 6 kΩ res_high_po unit (W 2.85 µm), so the full scale is a resistor ratio that test mode need not read. At power-up a ready detector on the reference loop holds every source at the dump and the buffer's output low until the loop has settled. The `enable` pin powers the analog core down and restarts the same sequence when it rises, and a supply that dips below about 1.45 V restarts it too.
 
 ```
+ enable ──► enable_input ──enabled, disabled──► bias_core, reference_amp, ready_detector
    bias_core ──ib_amp──► reference_amp ◄── vref
                               ▲ fb  │ vbp (gates of every unit)
                               │     ├──────────────► replica_bias ──► ib_buf
+                              │     │   cascode_bias ──vbc (cascode gates)
  trim[4:0] ──► trim_ladder ◄── ref ◄── source_array ── s0..s18 ──► steering ×19 ──► load ──► buffer_amp ──► vout (20 pF)
                    │                  16 reference + 255 units        │dump  │itest    │         ▲ buffer_feedback
                    └── itest                                           vss    itest   load_resistor
+ ready_detector ──asleep, ready──► steering, output_hold (buffer supply, output clamp), cascode_bias
  clk rst_n code[7:0] test_en test_step ──► krisetdac_logic ──► en[18:0] tst[18:0] tref
 ```
 
