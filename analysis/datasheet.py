@@ -1,7 +1,7 @@
 """Datasheet curves and table of electrical characteristics of krisetdac, drawn from one sign-off run.
 
-Run as `python3 -m analysis.datasheet RUN [--doc DOC]`, RUN being a folder that `signoff run` or
-`signoff sim --out` left (it holds spec/values.csv and spec/BENCH/POINT/)."""
+Run as `python3 -m analysis.datasheet RUN [--doc DOC] [--curve NAME.png]`, RUN being a folder that `signoff run`
+or `signoff sim --out` left (it holds spec/values.csv and spec/BENCH/POINT/)."""
 
 import argparse
 import csv
@@ -371,6 +371,61 @@ def draw_model(run, rows, path):
     return [f"model {where}" for where in points]
 
 
+REJECTION_CORNERS = ("tt", "slow", "fast")
+REJECTION_ROWS = {"supply_rejection_10k": 1e4, "supply_rejection_1m": 1e6}
+REJECTION_AGREEMENT_DB = 0.05
+
+
+def read_rejection(path):
+    """(frequency, vout/vdd in dB) from the two columns that wrdata writes for vdb(vout) of an .ac run."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a table of numbers: {error}") from None
+    if data.shape[1] != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} does not hold two finite columns, frequency and dB")
+    frequency, gain_db = data[:, 0], data[:, 1]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: the frequencies are not positive and rising")
+    return frequency, gain_db
+
+
+def rejection_db(frequency, gain_db, at):
+    """Rejection at one frequency in dB down, interpolated in log frequency."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the curve's {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return -float(np.interp(np.log10(at), np.log10(frequency), gain_db))
+
+
+def draw_supply_rejection(run, rows, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for where in REJECTION_CORNERS:
+        frequency, gain_db = read_rejection(run.point_folder("supply_rejection", where) / "supply_rejection.txt")
+        read = {}
+        for name, at in REJECTION_ROWS.items():
+            read[name] = rejection_db(frequency, gain_db, at)
+            # the curve must agree with the bench's own figure wherever the run holds it
+            figures = [value.value for value in run.values if value.row == name and value.where == where]
+            if figures and abs(figures[0] - read[name]) > REJECTION_AGREEMENT_DB:
+                raise MeasureError(f"supply_rejection {where}: the curve gives {read[name]:.2f} dB for {name}, "
+                                   f"the run {figures[0]:.2f} dB")
+        label = f"{where}, {read['supply_rejection_10k']:.1f} dB down at 10 kHz, {read['supply_rejection_1m']:.1f} dB at 1 MHz"
+        axes.semilogx(frequency, gain_db, label=label)
+    for name, at in REJECTION_ROWS.items():
+        axes.plot(at, -rows[name].min, "v", color="grey", markersize=7)
+    axes.plot([], [], "v", color="grey", label="limits")
+    axes.set_xlim(1e3, 1e7)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("vout / vdd (dB)")
+    axes.set_title(f"Supply rejection at code 255 (supply_rejection, {', '.join(REJECTION_CORNERS)})")
+    axes.legend(loc="upper left", fontsize="small")
+    axes.grid(alpha=0.3, which="both")
+    _save(figure, path)
+    return [f"supply_rejection {where}" for where in REJECTION_CORNERS]
+
+
 CURVES = {
     "transfer.png": ("linearity", draw_transfer),
     "settling.png": ("settling", draw_settling),
@@ -378,6 +433,7 @@ CURVES = {
     "startup.png": ("startup", draw_startup),
     "trim_steps.png": ("trim_steps", draw_trim),
     "model_inl.png": ("model", draw_model),
+    "supply_rejection.png": ("supply_rejection", draw_supply_rejection),
 }
 
 
@@ -484,6 +540,8 @@ def main(argv):
     parser.add_argument("run", help="folder of a signoff run or of signoff sim --out")
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="where the PNGs and characteristics.rst go")
     parser.add_argument("--name", help="the run's name in the table, for example the commit of a clean-clone run")
+    parser.add_argument("--curve", action="append", choices=list(CURVES),
+                        help="draw only this curve (repeatable), from a run that need not be whole, and leave the table alone")
     args = parser.parse_args(argv[1:])
     doc = Path(args.doc)
     doc.mkdir(parents=True, exist_ok=True)
@@ -493,11 +551,16 @@ def main(argv):
         if run.report is None:
             print(f"note: {run.folder} holds no report.json, so it is no whole signoff run", file=sys.stderr)
         named = {row.name: row for row in rows}
-        lines = write_characteristics(run, rows, corners, doc / "characteristics.rst",
-                                     args.name or _shown(run.folder))
-        print(f"{doc / 'characteristics.rst'}: {len(lines)} rows, {sum(line[-1].startswith('missing') for line in lines)} missing")
+        if not args.curve:
+            lines = write_characteristics(run, rows, corners, doc / "characteristics.rst",
+                                         args.name or _shown(run.folder))
+            print(f"{doc / 'characteristics.rst'}: {len(lines)} rows, {sum(line[-1].startswith('missing') for line in lines)} missing")
         for name, (bench, draw) in CURVES.items():
+            if args.curve and name not in args.curve:
+                continue
             if not run.has_bench(bench):
+                if args.curve:
+                    raise MeasureError(f"{run.folder} has no {bench} bench for {name}")
                 print(f"{doc / name}: not drawn, the run has no {bench} bench", file=sys.stderr)
                 continue
             points = draw(run, named, doc / name)

@@ -137,6 +137,45 @@ on a slow ramp at the slow corner. The trim itself reaches further (0.564 and
 0.636 V both trim to within 0.2 % at tt), but start-up is only proven over
 ±3 %.
 
+Supply rejection
+----------------
+
+The reference amplifier drives ``vbp`` from an output stage referenced to
+``vdd``, so the gate line follows the supply above the reference loop's
+crossover as well as below it, and each unit's source-gate voltage stays put.
+The curve is ``vout`` against a small signal on ``vdd`` at code 255, with the
+enables and the high trim pin on ``vdd`` as the logic would drive them.
+
+.. image:: supply_rejection.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rejection at code 255
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - 10 kHz
+     - 61.9 dB
+     - 55.1 dB
+     - 69.6 dB
+     - 50 dB or more
+   * - 1 MHz
+     - 21.7 dB
+     - 22.0 dB
+     - 21.4 dB
+     - 20 dB or more
+
+Every figure in the table comes from ``signoff sim signoff/krisetdac.toml
+supply_rejection --corner tt,slow,fast --samples 0`` at commit f398dba, with the
+drawn source array extracted and no mismatch. The curve was drawn from the same
+run (``python3 -m analysis.datasheet RUN --curve supply_rejection.png``), and
+``make datasheet`` redraws it from the sign-off run with the other curves.
+Above the loop's crossover the rejection falls to its least at about 3.2 MHz
+(15.6 dB at tt, 14.8 dB at slow and 16.0 dB at fast, in the same run), above
+the range that the two rows judge.
+
 Power-down and brown-out
 ------------------------
 
