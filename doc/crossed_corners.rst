@@ -47,10 +47,211 @@ include the sign-off configurations and add the corners.
      - 105 °C
      - high
 
+Reference amplifier referenced to vdd
+-------------------------------------
+
+These runs are of the reference amplifier whose folded-cascode first stage and
+pfet output stage are referenced to ``vdd``, with the cascode gate line carried
+with ``vdd``, at commit f398dba. They cover the amplifier's own benches only:
+
+::
+
+   signoff sim crossed/krisetdac.toml bias_loop startup supply_rejection supply_step \
+     --corner ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_low_res,ff_high_res \
+     --samples 0 -j 3 --out build/crossed_amp
+
+The source array is extracted from its layout, every other block is on its
+schematic, and there is no mismatch. The start-up figures are the worse of the
+1 µs and the 1 ms ramp at ``vref`` = 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference loop PM (``bias_loop``)
+     - Crossover (``bias_loop``)
+     - Loop gain at 1 Hz (``bias_loop``)
+     - Start-up, worst ramp (``startup``)
+     - Early output, worst ramp (``startup``)
+     - Peak over final (``startup``)
+     - Rejection at 10 kHz (``supply_rejection``)
+     - Rejection at 1 MHz (``supply_rejection``)
+     - Output shift, 20 mV step (``supply_step``)
+   * - ss_hot
+     - 77.6°
+     - 0.33 MHz
+     - 86.0 dB
+     - 7.47 µs
+     - 1.23 mV
+     - 0.01 %
+     - 59.5 dB
+     - 20.5 dB
+     - 1.67 mV
+   * - ff_cold
+     - 72.4°
+     - 0.68 MHz
+     - 89.7 dB
+     - 6.97 µs
+     - 1.25 mV
+     - 0.15 %
+     - 59.3 dB
+     - 24.3 dB
+     - 2.07 mV
+   * - sf_cold
+     - 79.0°
+     - 0.56 MHz
+     - 88.9 dB
+     - 7.78 µs
+     - 1.39 mV
+     - 0.15 %
+     - 55.2 dB
+     - 23.9 dB
+     - 2.13 mV
+   * - sf_hot
+     - 79.1°
+     - 0.41 MHz
+     - 87.0 dB
+     - 5.64 µs
+     - 1.15 mV
+     - 0.03 %
+     - 64.2 dB
+     - 21.5 dB
+     - 1.71 mV
+   * - fs_cold
+     - 69.1°
+     - 0.56 MHz
+     - 89.7 dB
+     - 8.70 µs
+     - 1.32 mV
+     - 0.11 %
+     - 59.6 dB
+     - 20.8 dB
+     - 2.11 mV
+   * - fs_hot
+     - 74.1°
+     - 0.40 MHz
+     - 71.2 dB
+     - 8.53 µs
+     - 469.6 mV
+     - 57.00 %
+     - 66.9 dB
+     - 20.5 dB
+     - 1.69 mV
+   * - ss_low_res
+     - 74.0°
+     - 0.72 MHz
+     - 88.9 dB
+     - 5.44 µs
+     - 1.41 mV
+     - 0.20 %
+     - 58.8 dB
+     - 26.6 dB
+     - 2.02 mV
+   * - ff_high_res
+     - 76.8°
+     - 0.32 MHz
+     - 77.7 dB
+     - 9.85 µs
+     - 1.14 mV
+     - 0.02 %
+     - 62.5 dB
+     - 20.2 dB
+     - 1.68 mV
+
+The same ``startup`` run also covered both ends of the stated ``vref`` range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up, 0.582 V
+     - Early output, 0.582 V
+     - Peak over final, 0.582 V
+     - Start-up, 0.618 V
+     - Early output, 0.618 V
+     - Peak over final, 0.618 V
+   * - ss_hot
+     - 7.52 µs
+     - 1.23 mV
+     - 0.02 %
+     - 7.43 µs
+     - 1.23 mV
+     - 0.01 %
+   * - ff_cold
+     - 6.99 µs
+     - 1.25 mV
+     - 0.24 %
+     - 6.96 µs
+     - 1.25 mV
+     - 0.21 %
+   * - sf_cold
+     - 7.78 µs
+     - 1.39 mV
+     - 0.15 %
+     - 7.78 µs
+     - 1.39 mV
+     - 0.16 %
+   * - sf_hot
+     - 5.66 µs
+     - 1.15 mV
+     - 0.04 %
+     - 5.62 µs
+     - 1.15 mV
+     - 0.02 %
+   * - fs_cold
+     - 8.72 µs
+     - 1.32 mV
+     - 0.10 %
+     - 8.67 µs
+     - 1.32 mV
+     - 0.10 %
+   * - fs_hot
+     - 8.79 µs
+     - 468.4 mV
+     - 61.45 %
+     - 8.29 µs
+     - 1.26 mV
+     - 0.01 %
+   * - ss_low_res
+     - 5.44 µs
+     - 1.41 mV
+     - 0.25 %
+     - 5.43 µs
+     - 1.41 mV
+     - 0.24 %
+   * - ff_high_res
+     - 9.99 µs
+     - 1.14 mV
+     - 0.03 %
+     - 9.72 µs
+     - 1.14 mV
+     - 0.02 %
+
+fs_hot misses four rows of the sign-off configuration, all on the 1 µs ramp:
+``startup_quiet`` (469.6 mV against 2.34 mV), ``startup_overshoot`` (57.0 %
+against 2 %), ``startup_quiet_range`` (468.4 mV at 0.582 V) and
+``startup_overshoot_range`` (61.5 % at 0.582 V). There ``ready`` rose at
+7.68 µs, while the ladder was still at 0.10 V of its final 0.650 V and ``vbp``
+was coming down from ``vdd`` through 1.12 V. The ladder settled only at
+9.53 µs, and ``vout`` went up to 469.6 mV at 9.08 µs, fell back to about
+17 mV and reached code 128 (299.1 mV) by about 20 µs. At 0.582 V ``ready``
+rose at 7.67 µs, 2.12 µs before the ladder settled. At 0.618 V it rose 3.95 µs
+after the ladder settled and the rows were met, against 4.8 to 7.5 µs at every
+other crossing and end of the range, so the detector's timer started early
+there too. The 1 ms ramp met every row at fs_hot. The earlier amplifier met
+both rows at fs_hot (1.38 mV, 0.66 %, final run below). The cause in the
+detector was not traced, and no circuit was changed.
+
+Every other row holds at every crossing. The closest are
+``supply_rejection_1m`` at ff_high_res (20.2 dB against 20 dB), ss_hot and
+fs_hot (20.5 dB) and fs_cold (20.8 dB), ``supply_step`` at sf_cold (2.13 mV
+against 2.34 mV), and ``supply_rejection_10k`` at sf_cold (55.2 dB against
+50 dB). The reference loop keeps 69.1° or more.
+
 Final run
 ---------
 
-``make crossed`` at commit d70e398, the design as it stands: the ready
+``make crossed`` at commit d70e398, with the earlier reference amplifier: the ready
 detector with its supply threshold, the reference amplifier with its 24 µA
 output stage and 5.4 pF, the source array extracted from its layout, every
 other block on its schematic, no mismatch. Every figure meets its row at every

@@ -234,6 +234,21 @@ Buffer overshoot on the first code after the hold
    over about 1.5 µs, and ``startup_overshoot`` reads under 1 % at every
    corner.
 
+Ready before the ladder on a fast ramp at fs, 1.98 V, 105 °C
+   With the reference amplifier referenced to vdd (commit f398dba),
+   ``startup`` at fs_hot (``signoff sim crossed/krisetdac.toml startup
+   --corner fs_hot --samples 0``, part of the run ``build/crossed_amp`` in the
+   crossed-corner record) misses ``startup_quiet`` and ``startup_overshoot`` on
+   the 1 µs ramp. ``ready`` rose at 7.68 µs with the ladder at 0.10 V and
+   ``vbp`` still slewing down from vdd through 1.12 V, the ladder settled at
+   9.53 µs, and ``vout`` peaked at 469.6 mV (57 % over its final 299.1 mV).
+   At ``vref`` 0.582 V it read 468.4 mV and 61.5 %, and at 0.618 V it met
+   both rows with ``ready`` only 3.95 µs after the ladder settled, against
+   4.8 to 7.5 µs at every other crossing. The detector's timer therefore
+   starts before the loop has settled at this crossing, most likely while the
+   tap passes through the window early in the ramp, but that was not traced.
+   There is no fix yet, and the circuit is unchanged.
+
 Power-down, brown-out and the vref range
 ----------------------------------------
 
