@@ -1,9 +1,9 @@
 * power-up ready detector on the reference loop
 .subckt ready_detector vdd vss vref fb vbp ib_amp asleep ready enabled disabled
 
-* We call the loop settled once three things hold together: the Kelvin tap is within a wide
+* We call the loop settled once four things hold together: the Kelvin tap is within a wide
 * window around vref, vbp has lifted clear of vss, so the amplifier is regulating and not
-* pinned at its rail, and the supply has passed 5/2 of vref. A timer then runs down from
+* pinned at its rail, the units conduct, and the supply has passed 5/2 of vref. A timer then runs down from
 * vdd: asleep falls at about 3 us, which powers the output buffer, and ready rises at about
 * 6 us. Power-down and a supply that falls back under that trip pull the timer up again.
 
@@ -42,6 +42,22 @@ xhf hd disabled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 
 xhd hd hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhm pinned hd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhv pinned vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3
+
+* units lit
+* The amplifier brings vbp down from vdd at power-up and wake-up, and the ladder stays at
+* 0 V until the units conduct. At fs, 1.98 V, 105 C the window's pair then works in triode
+* and reads a tap at 0 V as inside the window, so the timer ran while the array was dark.
+* Four unit replicas on vbp must outpull one bias unit before the timer may run, which
+* happens once the units carry about a third of their current.
+xlr1 lrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlr2 lrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlr3 lrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlr4 lrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlrd lrep lrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlrm dark lrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbrd dark ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* held high in power-down, where nothing else drives it
+xldq dark enabled vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * supply level
 * At fs, 1.62 V, -40 C the loop has too little headroom to regulate below about 1.45 V of
@@ -112,8 +128,9 @@ xslc vdd supply_low sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsop supply_ok supply_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xson supply_ok supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* all four at once
-xgp1 g1 lowa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+* all five at once
+xgp5 g0 dark vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
+xgp1 g1 lowa g0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 xgp2 g2 lowb g1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 xgp4 g3 supply_low g2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
 xgp3 settled pinned g3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84
@@ -121,6 +138,7 @@ xgn1 settled lowa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xgn2 settled lowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgn4 settled supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgn3 settled pinned vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn5 settled dark vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * timer, held at vdd until settled
 * The capacitor to vdd carries the timer up with the supply ramp, and it runs down on one

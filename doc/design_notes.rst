@@ -238,16 +238,24 @@ Ready before the ladder on a fast ramp at fs, 1.98 V, 105 °C
    With the reference amplifier referenced to vdd (commit f398dba),
    ``startup`` at fs_hot (``signoff sim crossed/krisetdac.toml startup
    --corner fs_hot --samples 0``, part of the run ``build/crossed_amp`` in the
-   crossed-corner record) misses ``startup_quiet`` and ``startup_overshoot`` on
-   the 1 µs ramp. ``ready`` rose at 7.68 µs with the ladder at 0.10 V and
+   crossed-corner record) missed ``startup_quiet`` and ``startup_overshoot``
+   on the 1 µs ramp. ``ready`` rose at 7.68 µs with the ladder at 0.10 V and
    ``vbp`` still slewing down from vdd through 1.12 V, the ladder settled at
    9.53 µs, and ``vout`` peaked at 469.6 mV (57 % over its final 299.1 mV).
-   At ``vref`` 0.582 V it read 468.4 mV and 61.5 %, and at 0.618 V it met
-   both rows with ``ready`` only 3.95 µs after the ladder settled, against
-   4.8 to 7.5 µs at every other crossing. The detector's timer therefore
-   starts before the loop has settled at this crossing, most likely while the
-   tap passes through the window early in the ramp, but that was not traced.
-   There is no fix yet, and the circuit is unchanged.
+   The new amplifier brings ``vbp`` down from vdd, so the array stays dark
+   and the tap stays near 0 V for several µs, a state the old amplifier,
+   which started with ``vbp`` at vss, never held. In it the detector's window
+   read a tap at 0 V as inside the window. Its tail sat at 0.77 V and both
+   pair devices worked in triode against their 0.65 V diode loads, so the
+   ``vref`` side still carried 0.33 µA, as much as the pull-up it is compared
+   with (operating point at 3 µs on the 1 µs ramp). The timer therefore ran
+   while the array was dark. The detector now also requires the units to
+   conduct: four unit replicas on ``vbp`` must outpull one bias unit before
+   the timer may run. At fs_hot ``ready`` then rose at 13.4 µs with the
+   ladder settled, and the output peaked at 0.007 % over its final value,
+   1.26 mV before the ladder settled, at all three ``vref`` values
+   (``startup``, fs_hot, crossed configuration, with the check in place on
+   top of commit 4c398d5).
 
 Supply rejection
 ----------------
