@@ -96,9 +96,9 @@ Pins
        never left floating. A pin that is simply on is tied to ``vdd``.
 
 There is no ready pin. An internal ready detector holds every source at the
-dump and the buffer's output low from power-up until the reference loop has
-settled with the supply above 5/2 of ``vref`` (1.50 V at 0.6 V), and lets the
-first code in about 6 µs after both. ``rst_n`` may therefore be released at
+dump and the buffer's output low from power-up until the current sources
+conduct, the reference loop has settled and the supply is above 5/2 of ``vref``
+(1.50 V at 0.6 V), and lets the first code in about 6 µs after all three. ``rst_n`` may therefore be released at
 any time during power-up, and the code inputs may move freely, without the
 output leaving 0 V early.
 

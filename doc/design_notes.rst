@@ -955,6 +955,19 @@ A load string one unit short
    6.85 LSB (``whole``, tt). Test mode does not read the load, so the trim
    would leave the output slope 4.8 % low.
 
+The cascode gate line's capacitor returned to vss
+   The supply-rejection fault connects the 5 pF capacitor of ``cascode_bias``
+   to vss instead of vdd, a slip that leaves every DC figure alone. The
+   cascode gates then stand still against the supply above 80 kHz, and
+   ``supply_rejection_1m`` falls from 21.4 to 22.0 dB to 17.3 to 18.4 dB over
+   the three corners (run H, the clean-clone run at commit d22990d), so the
+   row fails at every corner.
+
+The ready detector's divider switch tied on
+   The power-down fault ties the gate of the switch at the bottom of the
+   supply divider to vdd, so the divider keeps drawing with ``enable`` low.
+   ``shutdown_current_tt`` reads 5.72 µA against 0.017 µA intact (run H).
+
 Yield record
 ------------
 

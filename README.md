@@ -55,6 +55,20 @@ The figures below come from the clean-clone run of `.ci/run` at commit b18e326 (
 | Largest drain excursion during a code step (`drain_excursion`, own) | ≤ 150 mV | 60.0 mV | slow |
 | Worst step of 16 codes or fewer through the logic (`function_steps`, own) | ≤ 0.5 LSB | 0.010 LSB | slow |
 | Test sequence through the logic's RTL, steps with the wrong source or `tref` (`test_sequence`, own) | 0 | 0 | tt |
+| Supply rejection at 10 kHz, code 255 (`supply_rejection_10k`, own) | ≥ 50 dB | - | - |
+| Supply rejection at 1 MHz, code 255 (`supply_rejection_1m`, own) | ≥ 20 dB | - | - |
+| Output shift through a 20 mV supply step and back, code 255 (`supply_step`, own) | ≤ 2.34 mV | - | - |
+| Start-up at both ends of the vref range (`startup_range`, own) | ≤ 50 µs | - | - |
+| Output before the ladder has settled, both ends of the vref range (`startup_quiet_range`, own) | ≤ 2.34 mV | - | - |
+| Output above its final value over the start-up, both ends of the vref range (`startup_overshoot_range`, own) | ≤ 2 % | - | - |
+| Supply current 20 µs after `enable` falls, typical (`shutdown_current_tt`, own) | ≤ 1 µA | - | - |
+| Supply current 20 µs after `enable` falls (`shutdown_current`, own) | ≤ 10 µA | - | - |
+| `enable` rising to code 128 within ½ LSB (`wakeup`, own) | ≤ 40 µs | - | - |
+| Wake-up, stretch (`wakeup_stretch`, own) | ≤ 20 µs | - | - |
+| Output before the ladder has settled after `enable` rises (`wakeup_quiet`, own) | ≤ 2.34 mV | - | - |
+| Output above its final value through `enable` pulses of 0.1, 1 and 10 µs (`wakeup_overshoot`, own) | ≤ 2 % | - | - |
+| Output before the ladder has settled after a supply dip to 1.20 V (`brownout_quiet`, own) | ≤ 2.34 mV | - | - |
+| Output above its final value through the dip (`brownout_overshoot`, own) | ≤ 2 % | - | - |
 | Gate-line capacitance of the drawn array (`gate_load`, source_array) | ≤ 20 pF | 18.5 pF | slow |
 
 Both configurations ended SIGNOFF PASS in run G, and `signoff/pending` is empty. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should. The three planted faults of `signoff/krisetdac.toml` were caught in run G: the mirrored gate driver (`gate_crossing`), `test_step` taken as a level (`logic_bench`) and a load string one unit short (`function_tt`; the model's `load_ohm` moves from about 6000 Ω to 5714 Ω with it, as the design notes record). The yield over 1000 model dies is in [doc/yield.rst](doc/yield.rst), from `make yield` at commit a2f13df: none falls outside a limit, and the worst gain error after trim is -0.485 %.
