@@ -193,13 +193,13 @@ pin has a filter of about 50 ns, so a low pulse of a few tens of nanoseconds
 is ignored. A longer pulse restarts the sequence: ``vout`` is clamped to 0 V
 and comes back up through the power-up hold. In the wake-up bench, pulses of
 0.1, 1 and 10 µs each took ``vout`` down to 0 V and back, never more than
-0.16 % above its final value.
+0.22 % above its final value (run I).
 
 The detector also watches the supply while ``enable`` is high. A supply that
 falls back below the same trip of 5/2 of ``vref`` re-arms the timer, so a dip
 to 1.20 V ends in the same clean restart as a power-up. The comparator decides
-near 1.45 V (1.44 to 1.46 V over the corners) on a supply falling at 0.12 V/µs, before the bias core stops at
-about 1.41 V, and if the bias goes first the comparator reads as a low supply.
+near 1.47 V (1.46 to 1.48 V over the corners) on a supply falling at 0.12 V/µs,
+before the bias core stops at about 1.41 V, and if the bias goes first the comparator reads as a low supply.
 
 .. list-table::
    :header-rows: 1
@@ -211,23 +211,22 @@ about 1.41 V, and if the bias goes first the comparator reads as a low supply.
    * - Supply current, 20 µs after ``enable`` falls
      - 0.017 µA
      - 0.005 µA
-     - 3.7 µA
+     - 3.6 µA
    * - ``enable`` rising to ``vout`` within ½ LSB of code 128
-     - 28.0 µs
-     - 37.9 µs
-     - 23.2 µs
+     - 20.8 µs
+     - 25.5 µs
+     - 17.8 µs
    * - Supply at which a 1.20 V dip re-arms the hold
-     - 1.45 V
+     - 1.47 V
+     - 1.48 V
      - 1.46 V
-     - 1.44 V
 
-The figures come from ``signoff sim`` of the ``shutdown``, ``wakeup`` and
-``brownout`` benches on the schematic netlists with the drawn source array, at
-commit e60a2ac, with no mismatch. At the fast corner the power-down current is
-leakage of the minimum-length logic at 105 °C. Most of the wake-up time at slow
-is the amplifier pulling ``vbp`` down from ``vdd`` (the ladder settles 22.6 µs
-after ``enable`` rises), and the rest is the timer and the release of the first
-code.
+The figures come from run I, the clean-clone sign-off at commit 488087d, with
+the source array extracted and no mismatch. At the fast corner the power-down
+current is leakage of the minimum-length logic at 105 °C. Most of the wake-up
+time is the amplifier pulling ``vbp`` down from ``vdd`` until the ladder
+settles (7.8, 10.1 and 6.1 µs after ``enable`` rises at tt, slow and fast), and
+the rest is the timer and the release of the first code.
 
 Test mode and trim
 ------------------
@@ -323,8 +322,10 @@ Yield
 
 Records too long for the sign-off use the model. ``make yield`` draws 1000 dies
 from spreads that block Monte Carlo runs measured (``make yield`` at commit
-a2f13df), and
-gives the distributions of INL, DNL, offset and the gain error after trim.
+a2f13df), and gives the distributions of INL, DNL, offset and the gain error
+after trim. That record predates the reference amplifier referenced to
+``vdd``, which moved the gain after trim at the fast corner by about -0.19 %
+(see the pending list), and it has not been made again.
 
 .. include:: yield.rst
    :start-after: ===================

@@ -317,8 +317,35 @@ What the new amplifier moved
    draws 48 µA instead of 24 µA and the folding branches and their biases add
    the rest (``supply``, tt, commit f398dba). ``settling`` at tt read 0.628 µs
    before and 0.630 µs after (``settling``, tt, commits 189dad7 and f398dba).
-   The linearity figures over mismatch are in the results table of the README
-   from the final clean-clone run.
+   Over mismatch, from run G to run I (the clean-clone runs at commits b18e326
+   and 488087d), the worst INL went from 0.384 to 0.303 LSB, DNL from 0.318 to
+   0.322 LSB, offset from -7.85 to -5.62 mV and ``buffer_fit`` from 0.388 to
+   0.307 mV. The samples are not the same dies in the two runs, because every
+   added device moves the fixed-seed draws of the devices after it. Settling
+   at slow stayed at 0.709 µs and ``bias_pm`` at fast rose from 68.4° to
+   72.4°.
+
+Gain after trim moved at the fast corner
+   ``gain_error`` without mismatch went from 0.044 % at worst (slow, run G) to
+   -0.186 % at fast (run I), and ``gain_mismatch`` read -0.5007 % on fast
+   sample 2, 0.0007 % past its limit, with -0.375 % the next worst of fifteen
+   dies (run I). The trim is computed at 1.80 V and 27 °C and held, so any
+   change of the gain between that point and a corner stays. At tt the ladder
+   top sits 0.1 % lower than with the old amplifier (0.65192 against
+   0.65259 V, ``bias_loop``, tt), which the trim does take out. The shift at
+   fast is most likely the new first stage's systematic offset moving with
+   temperature and supply: behind 195 kΩ of source degeneration every nA of
+   imbalance between the folded branches is 0.2 mV at the input. This was
+   found in the last clean-clone run and has not been worked on yet, so the
+   row stands in the pending list with its figure.
+
+Operating points of linearity on slow samples
+   In run I four ``linearity`` runs at slow (samples 2, 3, 6 and 8) and in
+   run H one (sample 4) found their operating point only by ngspice's
+   transient fallback, which signoff notes. Their figures lie inside the
+   spread of the other samples, and the sweep starts from the transient's
+   end, but the operating point of the whole DAC on those dies is still not
+   robust. It has not been traced yet.
 
 Power-down, brown-out and the vref range
 ----------------------------------------
@@ -1094,6 +1121,63 @@ machine's load, 22 % less, or some 227 on the scale of run G (commit b18e326,
 290 processor-minutes, 41 minutes on 8 cores). ``flow``, ``logic``, ``gate_load``,
 the source array's DRC, LVS and extraction, and the Python tests were not timed
 here. ``linearity`` is now 42 % of the total, ``gain`` 25 % and ``model`` 22 %.
+
+In run I, the clean-clone run of commit 488087d, ``make check`` took 68
+minutes and 350 processor-minutes (``/usr/bin/time`` around ``.ci/run``), while
+other simulations of ours shared the machine, so each run's wall time below is
+longer than its processor time. The shares are each bench's summed wall time,
+read from its run folders (first deck to last log), scaled to the measured
+total. Run H, the clean-clone run of commit d22990d, took 63 minutes and 349
+processor-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time a run, s
+     - Share of processor time, min
+   * - linearity
+     - 30
+     - 382
+     - 137
+   * - model
+     - 15
+     - 423
+     - 76
+   * - startup
+     - 9
+     - 503
+     - 54
+   * - gain
+     - 5
+     - 563
+     - 34
+   * - wakeup
+     - 3
+     - 278
+     - 10
+   * - brownout
+     - 3
+     - 209
+     - 8
+   * - whole
+     - 3
+     - 134
+     - 5
+   * - testmode, buffer_loop, trim_steps, settling, shutdown, bias_loop, supply_step, supply_rejection, sequence, supply
+     - 26
+     - 43 to 121
+     - 25
+
+The flow's share is about 3 minutes. The planted faults, the source array's
+configuration and the Python tests leave no run folders here, so the scaling
+folds their time into the shares above. The aim of 200 processor-minutes is missed by about 150. Merging
+``gain_mismatch`` into ``model`` saved 15 gain runs, and the speed changes above
+cut each sweep, but the new benches added about 60 processor-minutes, of which
+the six start-up runs at the ends of the ``vref`` range take 36. The next cuts
+would be the steering cell's transistor count, which sets the cost of every
+Newton iteration, and a shorter slow ramp in ``startup``.
 
 Where the time goes
    Every run first reads and expands its netlist in 10 to 13 s, of which 7 to 9 s

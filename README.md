@@ -19,59 +19,59 @@ A reference amplifier forces the 0.6 V bench reference across a res_high_po ladd
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit b18e326 (run G). Every bench simulates the source array extracted from its layout, with capacitance, and every other block on its schematic netlist with estimated wire loads. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner (5 for `gain_mismatch`). Crossed corners are recorded apart, in [doc/crossed_corners.rst](doc/crossed_corners.rst).
+The figures below come from the clean-clone run of `.ci/run` at commit 488087d (run I). Every bench simulates the source array extracted from its layout, with capacitance, and every other block on its schematic netlist with estimated wire loads. The slow corner is ss, 1.62 V, -40 °C with high resistors and capacitors; the fast corner is ff, 1.98 V, 105 °C with low ones. Mismatch rows take 10 fixed-seed samples at each corner (5 for `gain_mismatch`, taken by the `model` bench). Crossed corners are recorded apart, in [doc/crossed_corners.rst](doc/crossed_corners.rst).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| INL at the load node (`inl`) | ≤ 1.0 LSB | 0.384 LSB | slow, sample 4 |
-| INL, stretch (`inl_stretch`) | ≤ 0.5 LSB | 0.384 LSB | slow, sample 4 |
-| DNL at the load node (`dnl`) | ≤ 0.5 LSB | 0.318 LSB | slow, sample 4 |
-| Best-fit offset, codes 16 to 255 (`offset`) | ±20 mV | -7.85 mV | slow, sample 10 |
-| Gain error after trim (`gain_error`) | ±0.5 % | 0.044 % | slow |
-| Settling, code 16 to 255, ½ LSB (`settling`) | ≤ 2 µs | 0.707 µs | slow |
+| INL at the load node (`inl`) | ≤ 1.0 LSB | 0.303 LSB | slow, sample 6 |
+| INL, stretch (`inl_stretch`) | ≤ 0.5 LSB | 0.303 LSB | slow, sample 6 |
+| DNL at the load node (`dnl`) | ≤ 0.5 LSB | 0.322 LSB | slow, sample 1 |
+| Best-fit offset, codes 16 to 255 (`offset`) | ±20 mV | -5.62 mV | slow, sample 1 |
+| Gain error after trim (`gain_error`) | ±0.5 % | -0.186 % | fast |
+| Settling, code 16 to 255, ½ LSB (`settling`) | ≤ 2 µs | 0.709 µs | slow |
 | Buffer phase margin at 20 pF (`buffer_pm`) | ≥ 55° | 79.0° | fast |
-| Reference loop phase margin (`bias_pm`) | ≥ 55° | 68.4° | fast |
-| Start-up after 1 µs and 1 ms ramps (`startup`) | ≤ 50 µs | 8.18 µs | slow |
+| Reference loop phase margin (`bias_pm`) | ≥ 55° | 72.4° | fast |
+| Start-up after 1 µs and 1 ms ramps (`startup`) | ≤ 50 µs | 9.37 µs | slow |
 | Test-mode current against normal mode (`test_current`) | ≤ 1 % | 0.066 % | fast |
-| Supply current, worst code (`supply_current`) | ≤ 340 µA | 181 µA | tt |
-| Whole circuit through its logic, typical (`function_tt`) | ≤ 2 LSB | 0.078 LSB | tt |
-| Whole circuit through its logic (`function`) | ≤ 2 LSB | 0.091 LSB | slow |
-| Model INL against transistors, code by code (`model_inl`) | ≤ 0.2 LSB | 0.015 LSB | fast, sample 4 |
+| Supply current, worst code (`supply_current`) | ≤ 340 µA | 218.7 µA | tt |
+| Whole circuit through its logic, typical (`function_tt`) | ≤ 2 LSB | 0.071 LSB | tt |
+| Whole circuit through its logic (`function`) | ≤ 2 LSB | 0.188 LSB | fast |
+| Model INL against transistors, code by code (`model_inl`) | ≤ 0.2 LSB | 0.019 LSB | slow, sample 4 |
 | Logic bench failures (`logic_bench`) | 0 | 0 | RTL |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | RTL |
 | Setup slack of the routed logic (`flow_setup_slack`) | ≥ 0 ns | 37.83 ns | slow and fast Liberty, 5 % derate |
 | Hold slack of the routed logic (`flow_hold_slack`) | ≥ 0 ns | 0.132 ns | slow and fast Liberty, 5 % derate |
 | Routing violations (`flow_violations`) | 0 | 0 | routed layout |
-| Gain error over mismatch, 5 samples (`gain_mismatch`, own) | ±0.5 % | 0.230 % | tt, sample 1 |
-| Gain error with the reference 6 % off (`gain_reference_offset`, own) | ±0.5 % | 0.187 % | tt, vref 0.636 V |
-| Trim step error, 32 codes (`trim_steps`, own) | ≤ 0.1 % | 0.017 % | fast |
-| Buffer's own deviation from its best-fit line (`buffer_fit`, own) | ≤ 1 mV | 0.388 mV | fast, sample 10 |
+| Gain error over mismatch, 5 samples (`gain_mismatch`, own) | ±0.5 % | -0.501 %, missed | fast, sample 2 |
+| Gain error with the reference 6 % off (`gain_reference_offset`, own) | ±0.5 % | 0.089 % | tt, vref 0.636 V |
+| Trim step error, 32 codes (`trim_steps`, own) | ≤ 0.1 % | 0.018 % | fast |
+| Buffer's own deviation from its best-fit line (`buffer_fit`, own) | ≤ 1 mV | 0.307 mV | fast, sample 1 |
 | Buffered code 16 against twice the load node (`buffer_code16`, own) | ±1 mV | -0.079 mV | fast |
-| Overshoot of the 16-to-255 step (`step_overshoot`, own) | ≤ 11 mV | 0.0006 mV | fast |
+| Overshoot of the 16-to-255 step (`step_overshoot`, own) | ≤ 11 mV | 0.0000003 mV | slow |
 | Undershoot of the 255-to-16 step (`step_undershoot`, own) | ≤ 11 mV | 0 mV | every corner |
-| Output before the ladder has settled, code 128 through both ramps (`startup_quiet`, own) | ≤ 2.34 mV | 1.49 mV | fast |
-| Output above its final value over the start-up (`startup_overshoot`, own) | ≤ 2 % | 0.67 % | slow |
-| Load and dump gate crossing during a code step (`gate_crossing`, own) | ≤ 0.5 V | 0.005 V | fast |
-| Largest drain excursion during a code step (`drain_excursion`, own) | ≤ 150 mV | 60.0 mV | slow |
-| Worst step of 16 codes or fewer through the logic (`function_steps`, own) | ≤ 0.5 LSB | 0.010 LSB | slow |
+| Output before the ladder has settled, code 128 through both ramps (`startup_quiet`, own) | ≤ 2.34 mV | 1.47 mV | slow |
+| Output above its final value over the start-up (`startup_overshoot`, own) | ≤ 2 % | 0.056 % | tt |
+| Load and dump gate crossing during a code step (`gate_crossing`, own) | ≤ 0.5 V | 0.0045 V | fast |
+| Largest drain excursion during a code step (`drain_excursion`, own) | ≤ 150 mV | 60.4 mV | slow |
+| Worst step of 16 codes or fewer through the logic (`function_steps`, own) | ≤ 0.5 LSB | 0.024 LSB | fast |
 | Test sequence through the logic's RTL, steps with the wrong source or `tref` (`test_sequence`, own) | 0 | 0 | tt |
-| Supply rejection at 10 kHz, code 255 (`supply_rejection_10k`, own) | ≥ 50 dB | - | - |
-| Supply rejection at 1 MHz, code 255 (`supply_rejection_1m`, own) | ≥ 20 dB | - | - |
-| Output shift through a 20 mV supply step and back, code 255 (`supply_step`, own) | ≤ 2.34 mV | - | - |
-| Start-up at both ends of the vref range (`startup_range`, own) | ≤ 50 µs | - | - |
-| Output before the ladder has settled, both ends of the vref range (`startup_quiet_range`, own) | ≤ 2.34 mV | - | - |
-| Output above its final value over the start-up, both ends of the vref range (`startup_overshoot_range`, own) | ≤ 2 % | - | - |
-| Supply current 20 µs after `enable` falls, typical (`shutdown_current_tt`, own) | ≤ 1 µA | - | - |
-| Supply current 20 µs after `enable` falls (`shutdown_current`, own) | ≤ 10 µA | - | - |
-| `enable` rising to code 128 within ½ LSB (`wakeup`, own) | ≤ 40 µs | - | - |
-| Wake-up, stretch (`wakeup_stretch`, own) | ≤ 20 µs | - | - |
-| Output before the ladder has settled after `enable` rises (`wakeup_quiet`, own) | ≤ 2.34 mV | - | - |
-| Output above its final value through `enable` pulses of 0.1, 1 and 10 µs (`wakeup_overshoot`, own) | ≤ 2 % | - | - |
-| Output before the ladder has settled after a supply dip to 1.20 V (`brownout_quiet`, own) | ≤ 2.34 mV | - | - |
-| Output above its final value through the dip (`brownout_overshoot`, own) | ≤ 2 % | - | - |
+| Supply rejection at 10 kHz, code 255 (`supply_rejection_10k`, own) | ≥ 50 dB | 55.1 dB | slow |
+| Supply rejection at 1 MHz, code 255 (`supply_rejection_1m`, own) | ≥ 20 dB | 21.3 dB | fast |
+| Output shift through a 20 mV supply step and back, code 255 (`supply_step`, own) | ≤ 2.34 mV | 2.13 mV | slow |
+| Start-up at both ends of the vref range (`startup_range`, own) | ≤ 50 µs | 9.38 µs | slow, vref 0.582 V |
+| Output before the ladder has settled, both ends of the vref range (`startup_quiet_range`, own) | ≤ 2.34 mV | 1.47 mV | slow, vref 0.582 V |
+| Output above its final value over the start-up, both ends of the vref range (`startup_overshoot_range`, own) | ≤ 2 % | 0.069 % | slow, vref 0.582 V |
+| Supply current 20 µs after `enable` falls, typical (`shutdown_current_tt`, own) | ≤ 1 µA | 0.017 µA | tt |
+| Supply current 20 µs after `enable` falls (`shutdown_current`, own) | ≤ 10 µA | 3.59 µA | fast |
+| `enable` rising to code 128 within ½ LSB (`wakeup`, own) | ≤ 40 µs | 25.5 µs | slow |
+| Wake-up, stretch (`wakeup_stretch`, own) | ≤ 20 µs | 25.5 µs, missed (stretch) | slow |
+| Output before the ladder has settled after `enable` rises (`wakeup_quiet`, own) | ≤ 2.34 mV | 0.0011 mV | fast |
+| Output above its final value through `enable` pulses of 0.1, 1 and 10 µs (`wakeup_overshoot`, own) | ≤ 2 % | 0.220 % | tt |
+| Output before the ladder has settled after a supply dip to 1.20 V (`brownout_quiet`, own) | ≤ 2.34 mV | 1.73 mV | fast |
+| Output above its final value through the dip (`brownout_overshoot`, own) | ≤ 2 % | 0 % | every corner |
 | Gate-line capacitance of the drawn array (`gate_load`, source_array) | ≤ 20 pF | 18.5 pF | slow |
 
-Both configurations ended SIGNOFF PASS in run G, and `signoff/pending` is empty. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should. The three planted faults of `signoff/krisetdac.toml` were caught in run G: the mirrored gate driver (`gate_crossing`), `test_step` taken as a level (`logic_bench`) and a load string one unit short (`function_tt`; the model's `load_ohm` moves from about 6000 Ω to 5714 Ω with it, as the design notes record). The yield over 1000 model dies is in [doc/yield.rst](doc/yield.rst), from `make yield` at commit a2f13df: none falls outside a limit, and the worst gain error after trim is -0.485 %.
+In run I the source array's configuration ended SIGNOFF PASS and the DAC's ended SIGNOFF FAIL on one row, `gain_mismatch`, which missed its ±0.5 % by 0.0007 % on one die of fifteen at the fast corner. The new reference amplifier moves the gain between the 27 °C trim point and the fast corner by about -0.19 % (`gain_error` at fast), which the trim held from 27 °C cannot follow. That row now stands in `signoff/pending` with its figure, so the DAC's configuration ends SIGNOFF OPEN until it is fixed. The pending list also holds CI's time aim, which run I missed. The source array's own configuration (`signoff/source_array.toml`) passes DRC in KLayout's deck and Magic's full rules, LVS and extraction, and its planted layout fault (one unit's output drawn to the next source's track) fails LVS as it should. The five planted faults of `signoff/krisetdac.toml` were caught in run I: the mirrored gate driver (`gate_crossing`), `test_step` taken as a level (`logic_bench`), a load string one unit short (`function_tt`), the cascode gate line's capacitor returned to vss (`supply_rejection_1m`) and the ready detector's divider switch tied on (`shutdown_current_tt`). The yield over 1000 model dies is in [doc/yield.rst](doc/yield.rst), from `make yield` at commit a2f13df, before the reference amplifier was redesigned: none fell outside a limit then, and the worst gain error after trim was -0.485 %. It has not been run again on the new amplifier.
 
 ![Source array layout](doc/source_array.png)
 
@@ -93,7 +93,7 @@ make yield     # block Monte Carlo and 1000 model dies, outside CI (doc/yield.rs
 make datasheet # the datasheet's curves and doc/characteristics.rst from the last make check
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). A full `make check` took 41 minutes on 8 cores in a clean clone with an empty HOME (run G, 290 minutes of processor time), against 29 minutes in run D before the model, logic, flow and test-sequence benches were added (a later clean-clone run of that design, at commit 0557116, took 42 minutes on a busier machine). The figures of the rows that the two runs share are the same. In run E, at commit bf82319, the same sign-off took 50 minutes and 355 minutes of processor time, of which the 30 `linearity` runs took about 122, the 20 `gain` runs 120 and the 15 `model` runs 72 (times read from the run folders). That is over the 30-minute aim and inside the 120-minute limit. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
+`make check` is the test command that CI runs (`.ci/run`). In run I a full `make check` took 68 minutes on 8 cores in a clean clone with an empty HOME, and 350 minutes of processor time, while other simulations shared the machine. Run G (commit b18e326) took 41 minutes and 290 minutes of processor time before the supply, start-up range, power-down and brown-out benches were added. That is over the 30-minute and 200-processor-minute aim, which stands in `signoff/pending`, and inside the 120-minute limit. The design notes' time table gives each bench's share. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
 
 ## Layout of the repository
 
