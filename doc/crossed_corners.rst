@@ -239,14 +239,83 @@ rose at 7.67 µs, 2.12 µs before the ladder settled. At 0.618 V it rose 3.95 µ
 after the ladder settled and the rows were met, against 4.8 to 7.5 µs at every
 other crossing and end of the range, so the detector's timer started early
 there too. The 1 ms ramp met every row at fs_hot. The earlier amplifier met
-both rows at fs_hot (1.38 mV, 0.66 %, final run below). The cause in the
-detector was not traced, and no circuit was changed.
+both rows at fs_hot (1.38 mV, 0.66 %, final run below). The next section
+gives the cause and the fix.
 
 Every other row holds at every crossing. The closest are
 ``supply_rejection_1m`` at ff_high_res (20.2 dB against 20 dB), ss_hot and
 fs_hot (20.5 dB) and fs_cold (20.8 dB), ``supply_step`` at sf_cold (2.13 mV
 against 2.34 mV), and ``supply_rejection_10k`` at sf_cold (55.2 dB against
 50 dB). The reference loop keeps 69.1° or more.
+
+Start-up with the units-lit check
+---------------------------------
+
+The fs_hot miss came from the ready detector's window on the tap. With ``vbp``
+coming down from ``vdd`` the array stays dark for several µs, and at fs_hot the
+window's pair works in triode and reads a tap at 0 V as settled (see the design
+notes, Start-up). The detector now also waits until four unit replicas on
+``vbp`` outpull one bias unit. ``startup`` was run again at every crossing and
+at both ends of the ``vref`` range on that design, with the source array
+extracted and no mismatch:
+
+::
+
+   signoff sim crossed/krisetdac.toml startup \
+     --corner ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_low_res,ff_high_res \
+     --samples 0 -j 2 --out build/r10_xstart
+
+and the same with ``--at vref=0.582,0.618`` (fs_hot from an earlier run of the
+same design, ``build/r8_fs``), at commit c8cdfae, which added the check. Every crossing meets ``startup``, ``startup_quiet`` and
+``startup_overshoot`` at all three ``vref`` values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up, worst ramp, 0.582 / 0.6 / 0.618 V
+     - Early output, worst ramp
+     - Peak over final
+   * - ss_hot
+     - 7.54 / 7.49 / 7.45 µs
+     - 1.23 mV
+     - 0.015 %
+   * - ff_cold
+     - 7.01 / 6.99 / 6.98 µs
+     - 1.25 mV
+     - 0.243 %
+   * - sf_cold
+     - 7.81 / 7.80 / 7.80 µs
+     - 1.39 mV
+     - 0.164 %
+   * - sf_hot
+     - 5.67 / 5.65 / 5.63 µs
+     - 1.15 mV
+     - 0.036 %
+   * - fs_cold
+     - 8.74 / 8.72 / 8.69 µs
+     - 1.32 mV
+     - 0.105 %
+   * - fs_hot
+     - 8.81 / 8.54 / 8.31 µs
+     - 1.26 mV
+     - 0.009 %
+   * - ss_low_res
+     - 5.46 / 5.45 / 5.45 µs
+     - 1.41 mV
+     - 0.274 %
+   * - ff_high_res
+     - 10.01 / 9.86 / 9.74 µs
+     - 1.14 mV
+     - 0.030 %
+
+``wakeup`` and ``brownout`` ran at fs_hot, ss_hot and ff_cold on the same
+design (``signoff sim crossed/krisetdac.toml wakeup brownout --corner
+fs_hot,ss_hot,ff_cold --samples 0``). Wake-up took 16.8 to 22.6 µs (ss_hot the
+longest), the output stayed under 0.001 mV before the ladder settled and never
+passed its final value by more than 0.198 %, and through the dip to 1.20 V it
+stayed under 1.15 mV (fs_hot) before the ladder settled and never passed its
+final value.
 
 Final run
 ---------
