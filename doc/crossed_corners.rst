@@ -266,7 +266,8 @@ extracted and no mismatch:
      --samples 0 -j 2 --out build/r10_xstart
 
 and the same with ``--at vref=0.582,0.618`` (fs_hot from an earlier run of the
-same design, ``build/r8_fs``), at commit c8cdfae, which added the check. Every crossing meets ``startup``, ``startup_quiet`` and
+same design, ``build/r8_fs``), at commit c8cdfae, which added the check. Every crossing meets ``startup``,
+``startup_quiet`` and
 ``startup_overshoot`` at all three ``vref`` values.
 
 .. list-table::

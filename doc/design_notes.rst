@@ -254,8 +254,9 @@ Ready before the ladder on a fast ramp at fs, 1.98 V, 105 °C
    the timer may run. At fs_hot ``ready`` then rose at 13.4 µs with the
    ladder settled, and the output peaked at 0.007 % over its final value,
    1.26 mV before the ladder settled, at all three ``vref`` values
-   (``startup``, fs_hot, crossed configuration, with the check in place on
-   top of commit 4c398d5).
+   (``startup``, fs_hot, crossed configuration, commit c8cdfae). Every other
+   crossing and both ends of the ``vref`` range also meet the start-up rows
+   with the check (see the crossed-corner record).
 
 Supply rejection
 ----------------
