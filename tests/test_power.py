@@ -12,6 +12,14 @@ END_S = 212.1e-6
 RISE_S, TAU_S = 18e-6, 0.5e-6
 
 
+def save_record(path, time, *signals):
+    """A wrdata table: time beside each signal, with vref at 0.6 V last."""
+    columns = []
+    for signal in (*signals, np.full_like(time, 0.6)):
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns))
+
+
 def come_up(time, start, level, peak_pct=0.0):
     """Zero until start, then an exponential approach to level with a bump of peak_pct 5 us in."""
     later = time >= start
@@ -38,11 +46,7 @@ def write_wakeup(folder, early_mv=0.0, peaks=(0.0, 0.0, 0.0, 0.0), actions=("res
             ready[after & (time < rise + RISE_S - 1e-6)] = 0.0
         elif action == "half":
             vout[after] = LEVEL / 2 + come_up(time[after], rise + RISE_S, LEVEL / 2)
-    vref = np.full_like(time, 0.6)
-    columns = []
-    for signal in (ladder, vout, enable, ready, vref):
-        columns += [time, signal]
-    np.savetxt(folder / "wakeup.txt", np.column_stack(columns))
+    save_record(folder / "wakeup.txt", time, ladder, vout, enable, ready)
 
 
 def test_wakeup_known_answer(tmp_path):
@@ -116,11 +120,7 @@ def write_brownout(folder, rearm_v=1.5, early_mv=0.0, peak_pct=0.0, clamp=True, 
     vout += np.where(np.abs(time - (BACK_S + 1e-6)) < 20e-9, early_mv * 1e-3, 0.0)
     release = BACK_S + 15e-6
     vout[time >= release] = come_up(time[time >= release], release, LEVEL, peak_pct)
-    vref = np.full_like(time, 0.6)
-    columns = []
-    for signal in (supply, ladder, vout, ready, vref):
-        columns += [time, signal]
-    np.savetxt(folder / "brownout.txt", np.column_stack(columns))
+    save_record(folder / "brownout.txt", time, supply, ladder, vout, ready)
 
 
 def test_brownout_known_answer(tmp_path):
