@@ -338,7 +338,12 @@ Gain after trim moved at the fast corner
    temperature and supply: behind 195 kΩ of source degeneration every nA of
    imbalance between the folded branches is 0.2 mV at the input. This was
    found in the last clean-clone run and has not been worked on yet, so the
-   row stands in the pending list with its figure.
+   row stands in the pending list with its figure. One reading points the
+   same way: the ladder top at tt, slow and fast was 0.65259, 0.65272 and
+   0.65256 V with the old amplifier (``bias_loop``, commit 255a6bd) and is
+   0.65192, 0.65205 and 0.65133 V with the new one (run I). The new
+   amplifier sits about 1 mV lower and moves 0.6 mV more between tt and fast,
+   which is about half of the gain's shift at fast.
 
 Operating points of linearity on slow samples
    In run I four ``linearity`` runs at slow (samples 2, 3, 6 and 8) and in
