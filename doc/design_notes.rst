@@ -1134,7 +1134,8 @@ other simulations of ours shared the machine, so each run's wall time below is
 longer than its processor time. The shares are each bench's summed wall time,
 read from its run folders (first deck to last log), scaled to the measured
 total. Run H, the clean-clone run of commit d22990d, took 63 minutes and 349
-processor-minutes.
+processor-minutes, and run J, of commit cb3a075 with the same circuits as run I
+and the machine otherwise idle, took 52 minutes and 372 processor-minutes.
 
 .. list-table::
    :header-rows: 1

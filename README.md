@@ -93,7 +93,7 @@ make yield     # block Monte Carlo and 1000 model dies, outside CI (doc/yield.rs
 make datasheet # the datasheet's curves and doc/characteristics.rst from the last make check
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). In run I a full `make check` took 68 minutes on 8 cores in a clean clone with an empty HOME, and 350 minutes of processor time, while other simulations shared the machine. Run G (commit b18e326) took 41 minutes and 290 minutes of processor time before the supply, start-up range, power-down and brown-out benches were added. That is over the 30-minute and 200-processor-minute aim, which stands in `signoff/pending`, and inside the 120-minute limit. The design notes' time table gives each bench's share. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
+`make check` is the test command that CI runs (`.ci/run`). In run J, the clean-clone run of commit cb3a075 with the same circuits as run I and `gain_mismatch` on the pending list, a full `make check` took 52 minutes on 8 cores in a clean clone with an empty HOME and 372 minutes of processor time, and ended SIGNOFF OPEN for the DAC and SIGNOFF PASS for the source array. Run I took 68 minutes and 350 minutes of processor time while other simulations shared the machine. Run G (commit b18e326) took 41 minutes and 290 minutes of processor time before the supply, start-up range, power-down and brown-out benches were added. That is over the 30-minute and 200-processor-minute aim, which stands in `signoff/pending`, and inside the 120-minute limit. The design notes' time table gives each bench's share. It builds the logic for ngspice's d_cosim, regenerates the generated netlists, installs numpy, matplotlib and pytest into `.venv`, and runs the tests under `tests/`.
 
 ## Layout of the repository
 
