@@ -58,7 +58,7 @@ STEP_NS = 100
 
 
 def corner_test(k):
-    """Test line k's drive in phase 1: source k at steps k and 20 + k of the corner's readings."""
+    """Test line k's drive in phase 1: source k at steps k and SECOND_PASS + k of the corner's readings."""
     return (f"(abs(v(corner_index) - {k}) < 0.5 || abs(v(corner_index) - {SECOND_PASS + k}) < 0.5)"
             " ? v(vdd) : 0")
 

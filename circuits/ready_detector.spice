@@ -48,7 +48,8 @@ xhv pinned vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 p
 * 0 V until the units conduct. At fs, 1.98 V, 105 C the window's pair then works in triode
 * and reads a tap at 0 V as inside the window, so the timer ran while the array was dark.
 * Four unit replicas on vbp must outpull one bias unit before the timer may run, which
-* happens once the units carry about a third of their current.
+* happens once the units carry roughly 40 % of their current (one bias unit is about
+* 0.29 uA and four units 0.78 uA at tt).
 xlr1 lrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlr2 lrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlr3 lrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
