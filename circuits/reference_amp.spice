@@ -43,9 +43,14 @@ xsink_fb fold_fb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd
 xcas_ref mirror vbnc fold_ref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcas_fb stage1 vbnc fold_fb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* mirror load, lvt at the output pfet's Vsg so that both sides see the same Vsd
-xmir_ref mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmir_fb stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* mirror load, lvt, with its diode at the output pfet's Vsg
+* The mirror's Vsd mismatch against stage1 is the amplifier's whole systematic offset, and
+* its output resistance falls when hot, so any mismatch drifts. At W 16 the diode sat 24 mV
+* deeper than the L 1 output pfet and the offset moved -0.36 mV from 27 to 105 C at ff,
+* -0.06 % of gain after trim. W 21 brings the two Vsg together at ff, where the mirror's
+* output resistance is lowest.
+xmir_ref mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xmir_fb stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * output stage, 48 uA
 * The pfet runs in weak inversion for its gm, which holds vbp to vdd against the sink and
