@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/krisetdac_logic.vvp
 GENERATED := benches/stimulus.spice circuits/source_array.spice circuits/trim_ladder.spice
 SIM_RUN := build/signoff/krisetdac.sim.linearity/spec/linearity/tt
-LAYOUT := build/layout/source_array.gds
+LAYOUT := build/layout/source_array.gds build/layout/buffer_amp.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all logic generated layout flow venv test sim check datasheet crossed yield clean
@@ -43,9 +43,15 @@ circuits/trim_ladder.spice: circuits/trim_ladder.py
 # the drawn source array, from the kit's device generators in Magic
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/source_array.tcl
-	rm -rf $(dir $@) && mkdir -p $(dir $@)
+build/layout/source_array.gds: layout/source_array.tcl
+	mkdir -p $(dir $@) && cd $(dir $@) && rm -f source_array.* unit.mag spare.mag dummy.mag
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	test -s $@
+
+# a stale buffer_amp.mag would be loaded in place of the new cell, so it goes first
+build/layout/buffer_amp.gds: layout/buffer_amp.tcl
+	mkdir -p $(dir $@) && cd $(dir $@) && rm -f buffer_amp.*
+	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< > buffer_amp.log 2>&1 < /dev/null
 	test -s $@
 
 # the logic through the OpenROAD flow, and the picture of its routed layout

@@ -47,17 +47,8 @@ xout_n out stage1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=2
 * Miller compensation
 * 10 kohm puts the zero in the left half plane, near 7 MHz
 xzero out zero vss sky130_fd_pr__res_high_po w=0.69 l=20.38
-* 2.45 pF
-xcc zero stage1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-
-* wire estimates, met1 at 0.2 fF/um
-* 100 um
-cw_vbp vbp vss 20f
-* 50 um each
-cw_tail tail vss 10f
-cw_stage1 stage1 vss 10f
-cw_mirror mirror vss 10f
-* 100 um
-cw_out out vss 20f
+* 2.45 pF as two units, the kit's largest MIM being 30 um a side
+xcc1 zero stage1 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
+xcc2 zero stage1 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25
 
 .ends buffer_amp
