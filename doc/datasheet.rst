@@ -33,11 +33,18 @@ Block diagram
                                           ready_detector ──► ready (steering, output_hold)
    clk rst_n code[7:0] test_en test_step ──► krisetdac_logic ──► en[18:0] tst[18:0] tref
 
-The source array is drawn (``make layout``) and simulated extracted, with
-capacitance, in every bench. The other analog blocks are simulated on their
-schematic netlists with estimated wire loads, and the logic is synthesisable
-SystemVerilog that runs as RTL in the benches and goes through the OpenROAD flow
-for sky130hd.
+The source array and the buffer amplifier are drawn (``make layout``) and
+simulated extracted, with capacitance, in every bench. The other analog blocks
+are simulated on their schematic netlists with estimated wire loads, and the
+logic is synthesisable SystemVerilog that runs as RTL in the benches and goes
+through the OpenROAD flow for sky130hd.
+
+The buffer amplifier is drawn in seven rows beside a channel of metal3 trunks.
+Its input pair and mirror are interleaved units in common-centroid order with a
+dummy at each end, the pair has its own n-well tied to its tail, and the Miller
+capacitor is MIM over the pfet rows.
+
+.. image:: buffer_amp.png
 
 Pins
 ----

@@ -220,7 +220,10 @@ lappend mirror_units {xmir_dr pfet 6 1.5 2 vdd vdd vdd top}
 lassign [row $y2 pfet {vdd -1.2 mir_n 0.6 mir_p 1.8} $mirror_units] end2 top2 bottom2
 row_tap n vdd [expr {$top2 + 1.1}] $end2
 
-# Row 3: mirror cascodes and their bias diode, ABBA
+# Row 3: mirror cascodes and their bias diode
+#
+# ABBA puts both cascodes' centroids at the middle of the pair of them, so a
+# linear gradient along the row moves the two alike.
 set y3 [expr {$bottom2 - 1.2 - [row_height pfet 4]}]
 lassign [row $y3 pfet {mir_p -1.2 stage1 -0.6 vdd 0 mirror 0.6 mir_n 1.2} {
     {xpcas_n1 pfet 4 1 2 mirror vbpc mir_n top}
@@ -249,7 +252,7 @@ lappend pair_units {xpair_dr pfet 6 1.5 2 tail tail tail top}
 lassign [row $y4 pfet {fold_p -1.8 tail 0 fold_n 1.8} $pair_units] end4 top4 bottom4
 row_tap n tail [expr {$top4 + 1.1}] $end4
 
-# Row 5: nfet cascodes and their bias diode, ABBA
+# Row 5: nfet cascodes and their bias diode, ABBA for the same reason
 set y5 [expr {$bottom4 - 2.5 - [row_height nfet 4]}]
 lassign [row $y5 nfet {fold_p -1.2 stage1 -0.6 vss 0 mirror 0.6 fold_n 1.2} {
     {xncas_n1 nfet 4 1 1 mirror vbnc fold_n top}
@@ -262,8 +265,8 @@ row_tap p vss [expr {$top5 + 1.1}] $end5
 
 # Row 6: folding sinks and the ib_buf mirror
 #
-# Sinks ABBA, with the ib_buf diode and the two bias outputs beside them on the
-# same gate line.
+# Sinks ABBA, which cancels a gradient along the row between the two folding
+# currents. The ib_buf diode and the two bias outputs share their gate line.
 set y6 [expr {$bottom5 - 1.2 - [row_height nfet 12]}]
 lassign [row $y6 nfet {fold_p -2.4 vbp -0.6 vss 0 vbpc 0.6 fold_n 2.4} {
     {xsink_n1 nfet 12 12 1 fold_n ib_buf vss top}

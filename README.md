@@ -77,6 +77,10 @@ In run I the source array's configuration ended SIGNOFF PASS and the DAC's ended
 
 The source array above is rendered by `layout/render.py` from the layout that `make layout` builds: 17 rows of 16 unit slots in a ring of dummies, the output tracks over them, and the buses under them. The placement and its reasons are in `layout/source_array.tcl`.
 
+![Buffer amplifier layout](doc/buffer_amp.png)
+
+The buffer amplifier, above, is drawn by `layout/buffer_amp.tcl` in seven rows beside a channel of metal3 trunks, one a net. Its input pair and mirror are four units a side in the order ABBA BAAB with a dummy at each end, so a gradient along the row leaves both sides alike, and the pair sits in its own n-well tied to its tail. The folding sinks and both cascode pairs are ABBA, and the 2.45 pF Miller capacitor is two MIM units over the pfet rows. Its own configuration, `signoff/buffer_amp.toml`, ends SIGNOFF PASS at commit 8496cbf: DRC in KLayout's deck and Magic's full rules, LVS, extraction, the phase margin at 20 pF on the block alone (77.8° at fast) and a planted layout fault (one inn-side pair unit's gate drawn to inp), which LVS catches. Every bench of the DAC now simulates the buffer extracted.
+
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the test mode and the tester's trim procedure, every row with its typical and worst figure, and the main curves.
 
 ## Use
@@ -85,7 +89,7 @@ The project needs ngspice 45 with its shared library and its Icarus co-simulatio
 
 ```
 make sim       # the whole DAC at the typical corner; writes build/transfer_tt.png
-make layout    # the source array in Magic, under build/layout
+make layout    # the source array and the buffer amplifier in Magic, under build/layout
 make check     # the Python tests, then signoff run on every configuration, then signoff/pending
 make crossed   # each block's bench at the crossed corners, outside CI (doc/crossed_corners.rst)
 make flow      # the logic through OpenROAD into build/flow, and doc/logic_layout.png
@@ -104,8 +108,8 @@ make datasheet # the datasheet's curves and doc/characteristics.rst from the las
 | `benches/` | ngspice testbenches; the gain, model and test-sequence benches in Python; the logic's SystemVerilog testbenches under `benches/logic/`; the shared stimulus (`stimulus.spice`, written by `stimulus.py`) |
 | `model/` | the static model of the DAC (`dac.py`), the trim computation (`trim.py`) and the yield record's die draw (`dies.py`) |
 | `analysis/` | measurement code (INL, DNL, best fit, settling, loop gain, phase margin), the figures each bench prints, and the datasheet's and yield record's writers |
-| `layout/` | the Magic script that draws the source array, and `render.py`, which draws `doc/source_array.png` from the built layout |
-| `signoff/` | the sign-off configurations (`krisetdac.toml` for the whole DAC, `source_array.toml` for the drawn array), the locked limits and the pending list |
+| `layout/` | the Magic scripts that draw the source array and the buffer amplifier, and `render.py`, which draws `doc/source_array.png` and `doc/buffer_amp.png` from the built layouts |
+| `signoff/` | the sign-off configurations (`krisetdac.toml` for the whole DAC, `source_array.toml` and `buffer_amp.toml` for the drawn blocks), the locked limits and the pending list |
 | `crossed/` | configurations for the crossed corners, which CI does not run |
 | `yield/` | block Monte Carlo benches for the yield record, which CI does not run |
 | `flow/` | the logic's OpenROAD flow (sky130hd) and the script that prints its slack and violations |
