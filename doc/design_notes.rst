@@ -610,6 +610,85 @@ Test-mode reading of the one-unit source not settled
    3.2 %. The holds are now 1.2 µs, and the error is 0.014 % at the slow corner
    and under 0.2 % at every crossing.
 
+Output buffer layout
+--------------------
+
+``layout/buffer_amp.tcl`` draws the buffer amplifier in seven rows, pfets above
+nfets, with a routing channel of one metal3 trunk a net on the left. Each row
+carries its nets in metal2 tracks over the diffusion and picks up its gates
+above the row, so no wire crosses another on the same layer. The input pair and
+the mirror are four units a side in the order ABBA BAAB with a dummy at each
+end, the sinks and both cascode pairs are ABBA, and the pair sits in its own
+n-well tied to ``tail``. The 2.45 pF Miller capacitor is two MIM units of 24.5
+by 25 µm over the pfet rows (the kit's MIM stops at 30 µm a side), and the
+nulling resistor lies under the lowest row. The block is 96 by 81 µm. Its own
+configuration, ``signoff/buffer_amp.toml``, passes DRC in KLayout's deck and
+Magic's full rules, LVS (23 devices, 6 ports) and extraction (1031 fF of
+wiring), and the phase margin on the block alone is 81.0, 83.8 and 77.8° at tt,
+slow and fast (``signoff run signoff/buffer_amp.toml``, ``buffer_alone``,
+commit 8496cbf).
+
+Output nfet shorted to its gate line
+   The first extraction reported ``vss`` and ``out`` shorted. Tcl halved the
+   integer width 5 of the output nfet's fingers to 2, so the gate bars were drawn
+   0.5 µm low, over the drain and source contacts, and tied ``out``, ``stage1``
+   and ``vss`` together. Every width and length is now halved in floating point.
+
+Stale cell loaded in place of the new one
+   With a ``buffer_amp.mag`` left from the previous build in the folder,
+   ``load buffer_amp -force`` read it back with its generator cells missing,
+   and the GDS was written incomplete. The layout rule deletes the block's
+   files before Magic runs, and no longer wipes the folder, so the two blocks'
+   layouts build side by side.
+
+Miller capacitor drawn 75 µm away
+   Unlike the MOS generators, the MIM generator does not put its box's lower
+   left at the cursor, so the capacitor landed below the block and both its
+   plates were left unconnected (LVS). Every generated cell is now moved into
+   place from its own box after it is drawn.
+
+Diode drains left floating
+   The gate bars first spanned the poly contacts only, which stop short of the
+   outer contact columns, so the drain links of the diode-connected devices
+   ended in air and ``vbp``, ``vbpc`` and ``vbnc`` lost their diodes (LVS).
+   The bars now run over the end columns.
+
+What the extraction moved
+   The table compares the benches with the buffer extracted against the same
+   commit with the buffer's schematic (the ``layout`` key of ``buffer_amp``
+   taken out of a copy of ``signoff/krisetdac.toml``, the source array
+   extracted in both), without mismatch, at commit 9ef1a33. The schematic no
+   longer carries the estimated wire loads, which the extraction replaces.
+
+   ====================  ===============  ======  =========  =========
+   Figure                Bench            Corner  Schematic  Extracted
+   ====================  ===============  ======  =========  =========
+   ``pm_deg``            ``buffer_loop``  tt      81.94°     80.81°
+   ``pm_deg``            ``buffer_loop``  fast    79.14°     78.11°
+   ``crossover255_mhz``  ``buffer_loop``  tt      1.547      1.513
+   ``loop_gain16_db``    ``buffer_loop``  tt      76.13      74.22
+   ``code16_error_mv``   ``buffer_loop``  fast    -0.079     -0.098
+   ``settle_us``         ``settling``     tt      0.634      0.647
+   ``settle_us``         ``settling``     slow    0.714      0.723
+   ``settle_fall_us``    ``settling``     tt      0.917      0.930
+   ``overshoot_mv``      ``settling``     slow    0.0000003  0
+   ``overshoot_mv``      ``settling``     tt      0          0
+   ``offset_mv``         ``linearity``    tt      -0.028     -0.033
+   ``offset_mv``         ``linearity``    slow    0.025      0.029
+   ``offset_mv``         ``linearity``    fast    -0.086     -0.103
+   ``buffer_fit_mv``     ``linearity``    tt      0.122      0.138
+   ``buffer_fit_mv``     ``linearity``    slow    0.055      0.060
+   ``buffer_fit_mv``     ``linearity``    fast    0.216      0.247
+   ====================  ===============  ======  =========  =========
+
+   The extracted buffer costs about 1° of phase margin at 20 pF and moves the
+   crossover down by 2 to 3 %. Its code-16 loop gain falls by 1.3 to 1.9 dB, which
+   moves the code-16 error by 5 to 20 µV. Settling moves by 13 ns at most and
+   neither step overshoots. The offset and ``buffer_fit`` move by 17 µV and
+   31 µV at most, at the fast corner, against limits of ±20 mV and 1 mV. The
+   runs are ``signoff sim`` with ``--out build/compare/...``, one bench and
+   corner each, ``--samples 0`` for ``linearity``.
+
 Testbenches
 -----------
 
@@ -1000,6 +1079,14 @@ The ready detector's divider switch tied on
    The power-down fault ties the gate of the switch at the bottom of the
    supply divider to vdd, so the divider keeps drawing with ``enable`` low.
    ``shutdown_current_tt`` reads 5.72 µA against 0.017 µA intact (run H).
+
+A pair unit's gate drawn to the other input
+   The buffer amplifier's layout fault draws the gate of the fourth input pair
+   unit, one of the inn side, to the inp line, so the inn side keeps three
+   quarters of its width and inp gets the rest. LVS reports one more pfet
+   than the schematic and the ``tail`` and folding nets unmatched, so the
+   fault is caught by ``lvs`` (``signoff run signoff/buffer_amp.toml``, commit
+   8496cbf).
 
 Yield record
 ------------
