@@ -689,6 +689,13 @@ What the extraction moved
    runs are ``signoff sim`` with ``--out build/compare/...``, one bench and
    corner each, ``--samples 0`` for ``linearity``.
 
+   With ``--schematic``, which puts the source array on its schematic as
+   well, the buffer's figures agree with the schematic column above within
+   0.001° of phase margin, 0.7 ns of settling, 1.3 µV of offset and 0.6 µV of
+   ``buffer_fit``, so the array's extraction does not enter this comparison.
+   The step's ``drain_excursion_mv`` fails there (188 and 298 mV at tt and
+   slow), as it does on the schematic array alone.
+
 Testbenches
 -----------
 
