@@ -693,8 +693,8 @@ What the extraction moved
    well, the buffer's figures agree with the schematic column above within
    0.001° of phase margin, 0.7 ns of settling, 1.3 µV of offset and 0.6 µV of
    ``buffer_fit``, so the array's extraction does not enter this comparison.
-   The step's ``drain_excursion_mv`` fails there (188 and 298 mV at tt and
-   slow), as it does on the schematic array alone.
+   That run's ``drain_excursion_mv`` reads 188 and 298 mV at tt and slow,
+   over its 150 mV limit, against 57 and 60 mV with the drawn array.
 
 Testbenches
 -----------
