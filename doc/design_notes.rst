@@ -696,6 +696,17 @@ What the extraction moved
    That run's ``drain_excursion_mv`` reads 188 and 298 mV at tt and slow,
    over its 150 mV limit, against 57 and 60 mV with the drawn array.
 
+Slower operating point at the slow corner
+   With the buffer extracted, ``settling`` at slow took 178 s against 76 s
+   with its schematic, each run alone (commit a8492f4). The same decks rerun by
+   hand with ``rusage`` show where: the operating point took 6,486 Newton
+   iterations against 1,741, while the transient took 1,547 against 1,565
+   iterations at the same 700 time points. The extracted buffer has 151
+   devices, one a finger, against the schematic's 24, and adds 640 equations
+   (9,488 against 8,848). At tt the same bench took 77 against 67 s. This is
+   not fixed. Wider fingers for the two output devices would halve their
+   count, but whether that eases the operating point has not been tried.
+
 Testbenches
 -----------
 
