@@ -1,12 +1,13 @@
 // Control logic of the krisetdac setpoint DAC.
 //
-// In normal mode the code is registered on clk and decoded into one steering
-// enable per source: the four MSBs become a 15-source thermometer code and the
-// four LSBs drive the binary sources directly. With test_en high every enable
-// is low and the test sequencer raises one tst at a time, s0 to s18, then tref
-// for the reference step, moving on once for each rising edge of test_step.
-// Every output comes from a flip-flop, and while the reset is held every
-// source is steered to the dump.
+// In normal mode the applied code (level) follows the target on code and is
+// decoded into one steering enable per source: the four MSBs become a 15-source
+// thermometer code and the four LSBs drive the binary sources directly. With
+// ramp at 0 the level takes the target at each clock edge, and with ramp at k it
+// moves one code toward the target every 2^(k-1) edges, while ramping is high.
+// With test_en high every enable is low, the level is cleared, and the test
+// sequencer raises one tst at a time, s0 to s18, then tref for the reference
+// step. Every output comes from a flip-flop.
 
 `timescale 1ns / 1ps
 
@@ -16,9 +17,11 @@ module krisetdac_logic (
     input  logic [7:0]  code,
     input  logic        test_en,
     input  logic        test_step,
+    input  logic [2:0]  ramp,
     output logic [18:0] en,
     output logic [18:0] tst,
-    output logic        tref
+    output logic        tref,
+    output logic        ramping
 );
 
   localparam int SOURCES = 19;
@@ -73,18 +76,57 @@ module krisetdac_logic (
     end
   end
 
-  // source enables
+  // ramp timing
+  // The wait counts the edges left before the next step may be taken. It is
+  // loaded from ramp when a step is taken, so a new rate applies from the
+  // step after the one in progress, and it rests at zero so that a new target
+  // moves the level at the very next edge.
+  logic [7:0] level;
+  logic [5:0] wait_edges;
+
+  wire       due             = wait_edges == '0;
+  wire [5:0] wait_after_step = ramp == 3'd0 ? 6'd0 : 6'((7'd1 << (ramp - 3'd1)) - 7'd1);
+
+  logic [7:0] next_level;
+
+  always_comb begin
+    if (testing)             next_level = '0;
+    else if (!due)           next_level = level;
+    else if (ramp == 3'd0)   next_level = code;
+    else if (code > level)   next_level = level + 8'd1;
+    else if (code < level)   next_level = level - 8'd1;
+    else                     next_level = level;
+  end
+
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
+      level      <= '0;
+      wait_edges <= '0;
+    end else begin
+      level <= next_level;
+      if (testing)              wait_edges <= '0;
+      else if (!due)            wait_edges <= wait_edges - 6'd1;
+      else if (code != level)   wait_edges <= wait_after_step;
+    end
+  end
+
+  // source enables and ramping
   function automatic logic [14:0] thermometer(input logic [3:0] msbs);
     logic [14:0] result;
     for (int k = 0; k < 15; k++) result[k] = (msbs > k);
     return result;
   endfunction
 
-  wire [18:0] decoded = {code[0], code[1], code[2], code[3], thermometer(code[7:4])};
+  wire [18:0] decoded = {next_level[0], next_level[1], next_level[2], next_level[3], thermometer(next_level[7:4])};
 
   always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) en <= '0;
-    else        en <= testing ? '0 : decoded;
+    if (!run_n) begin
+      en      <= '0;
+      ramping <= 1'b0;
+    end else begin
+      en      <= testing ? '0 : decoded;
+      ramping <= next_level != code;
+    end
   end
 
   // test outputs

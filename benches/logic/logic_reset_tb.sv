@@ -12,15 +12,16 @@ module logic_reset_tb;
   logic [7:0]  code = 8'bx;
   logic        test_en = 1'bx;
   logic        test_step = 1'bx;
+  logic [2:0]  ramp = 3'bx;
   logic [18:0] en, tst;
-  logic        tref;
+  logic        tref, ramping;
 
   int unknowns = 0;
   int reported = 0;
 
   krisetdac_logic dut (
-      .clk(clk), .rst_n(rst_n), .code(code), .test_en(test_en), .test_step(test_step),
-      .en(en), .tst(tst), .tref(tref)
+      .clk(clk), .rst_n(rst_n), .code(code), .test_en(test_en), .test_step(test_step), .ramp(ramp),
+      .en(en), .tst(tst), .tref(tref), .ramping(ramping)
   );
 
   always #(PERIOD_NS / 2) if (clock_on) clk = ~clk;
@@ -33,8 +34,8 @@ module logic_reset_tb;
 
   // every output bit, one at a time
   task automatic check(input string when);
-    logic [38:0] outputs = {tref, tst, en};
-    for (int k = 0; k < 39; k++)
+    logic [39:0] outputs = {ramping, tref, tst, en};
+    for (int k = 0; k < 40; k++)
       if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) begin
         unknowns++;
         if (reported < 20) begin
@@ -71,7 +72,9 @@ module logic_reset_tb;
       check_clocks(3, "stepping");
     end
 
+    // ramp is left unknown through test mode, which clears the ramp
     // test_step left unknown in normal mode never reaches the outputs
+    ramp = 3'd1;
     test_en = 1'b0;
     check_clocks(4, "in normal mode");
     test_step = 1'bx;
@@ -81,14 +84,20 @@ module logic_reset_tb;
     #11 rst_n = 1'b0;
     code = 8'bx;
     test_en = 1'bx;
+    ramp = 3'bx;
     #1 check("just after the reset in normal mode");
     check_clocks(6, "in reset, inputs unknown");
     @(negedge clk);
     code = 8'd200;
     test_en = 1'b0;
     test_step = 1'b0;
+    ramp = 3'd7;
     #13 rst_n = 1'b1;
     check_clocks(10, "after the release in normal mode");
+
+    // the climb from code 0 with ramp moved mid-ramp
+    ramp = 3'd1;
+    check_clocks(300, "climbing after the release");
 
     $display("reset_unknowns = %0d", unknowns);
     $finish;
