@@ -121,7 +121,7 @@ def deck(header, netlist, folder):
     low_at = rises[PIN_LOW_FROM]
     saved = " ".join(["i(vitest)"] + [f"v({name})" for name in STATES])
     logic_outputs = " ".join([f"d_en{k}" for k in range(SOURCES - 1, -1, -1)]
-                             + [f"d_tst{k}" for k in range(SOURCES - 1, -1, -1)] + ["d_tref"])
+                             + [f"d_tst{k}" for k in range(SOURCES - 1, -1, -1)] + ["d_tref", "d_ramping"])
     bridged = " ".join(f"d_{name}" for name in STATES)
     driven = " ".join(f"q_{name}" for name in STATES)
     routes = "\n".join(f"r{name} q_{name} {name} 1k" for name in STATES)
@@ -136,7 +136,7 @@ vss vss 0 0
 vref vref_pin 0 {{vref}}
 rref vref_pin vref 100
 
-* clock in the event domain, code held at 128
+* clock in the event domain, code held at 128 and ramp at 0
 vclock_control clock_control 0 0.5
 aclock clock_control d_clk clock_source
 .model clock_source d_osc cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0 rise_delay=200p fall_delay=200p
@@ -149,6 +149,9 @@ rcode3 code3 0 1k
 rcode2 code2 0 1k
 rcode1 code1 0 1k
 rcode0 code0 0 1k
+rramp2 ramp2 0 1k
+rramp1 ramp1 0 1k
+rramp0 ramp0 0 1k
 
 * tester: 50 ohm drivers into probe and pad, edges off the clock grid
 {pwl("vrst_drive", "rst_drive", [(RESET_NS, 0), (RESET_NS + EDGE_NS, "{vdd}")])}
@@ -165,12 +168,13 @@ ctest_step test_step 0 5p
 .model to_logic adc_bridge in_low=0.5 in_high=1.0 rise_delay=10p fall_delay=10p
 .model from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
 .model logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay=300p
-ainputs [rst_n code7 code6 code5 code4 code3 code2 code1 code0 test_en test_step]
-+ [d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step] to_logic
-alogic [d_clk d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step]
+ainputs [rst_n code7 code6 code5 code4 code3 code2 code1 code0 test_en test_step ramp2 ramp1 ramp0]
++ [d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step d_ramp2 d_ramp1 d_ramp0] to_logic
+alogic [d_clk d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step d_ramp2 d_ramp1 d_ramp0]
 + [{logic_outputs}] logic
-aoutputs [{bridged}] [{driven}] from_logic
+aoutputs [{bridged} d_ramping] [{driven} q_ramping] from_logic
 {routes}
+rramping q_ramping ramping 1k
 
 * forced test pin, 0.3 V until the reference step's second half
 xtrim trim0 trim1 trim2 trim3 trim4 trim_code code={READ_CODE}

@@ -16,22 +16,26 @@ aclock clock_control d_clk clock_source
 vrst rst_n 0 pwl 0 0 0.5u 0 0.501u {vdd}
 vtest_en test_en 0 0
 vtest_step test_step 0 0
+vramp ramp_low 0 0
+rramp2 ramp_low ramp2 1k
+rramp1 ramp_low ramp1 1k
+rramp0 ramp_low ramp0 1k
 xbus code7 code6 code5 code4 code3 code2 code1 code0 code_bus
 
 * logic, with a flop's clock-to-output delay and cell-like edges
 .model to_logic adc_bridge in_low=0.5 in_high=1.0 rise_delay=10p fall_delay=10p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/krisetdac_logic.vvp"] delay=300p
-ainputs [rst_n code7 code6 code5 code4 code3 code2 code1 code0 test_en test_step]
-+ [d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step] to_logic
-alogic [d_clk d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step]
+ainputs [rst_n code7 code6 code5 code4 code3 code2 code1 code0 test_en test_step ramp2 ramp1 ramp0]
++ [d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step d_ramp2 d_ramp1 d_ramp0] to_logic
+alogic [d_clk d_rst_n d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_test_en d_test_step d_ramp2 d_ramp1 d_ramp0]
 + [d_en18 d_en17 d_en16 d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9 d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
 + d_tst18 d_tst17 d_tst16 d_tst15 d_tst14 d_tst13 d_tst12 d_tst11 d_tst10 d_tst9 d_tst8 d_tst7 d_tst6 d_tst5 d_tst4 d_tst3 d_tst2 d_tst1 d_tst0
-+ d_tref] logic
++ d_tref d_ramping] logic
 aoutputs [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11 d_en12 d_en13 d_en14 d_en15 d_en16 d_en17 d_en18
-+ d_tst0 d_tst1 d_tst2 d_tst3 d_tst4 d_tst5 d_tst6 d_tst7 d_tst8 d_tst9 d_tst10 d_tst11 d_tst12 d_tst13 d_tst14 d_tst15 d_tst16 d_tst17 d_tst18 d_tref]
++ d_tst0 d_tst1 d_tst2 d_tst3 d_tst4 d_tst5 d_tst6 d_tst7 d_tst8 d_tst9 d_tst10 d_tst11 d_tst12 d_tst13 d_tst14 d_tst15 d_tst16 d_tst17 d_tst18 d_tref d_ramping]
 + [q_en0 q_en1 q_en2 q_en3 q_en4 q_en5 q_en6 q_en7 q_en8 q_en9 q_en10 q_en11 q_en12 q_en13 q_en14 q_en15 q_en16 q_en17 q_en18
-+ q_tst0 q_tst1 q_tst2 q_tst3 q_tst4 q_tst5 q_tst6 q_tst7 q_tst8 q_tst9 q_tst10 q_tst11 q_tst12 q_tst13 q_tst14 q_tst15 q_tst16 q_tst17 q_tst18 q_tref] from_logic
++ q_tst0 q_tst1 q_tst2 q_tst3 q_tst4 q_tst5 q_tst6 q_tst7 q_tst8 q_tst9 q_tst10 q_tst11 q_tst12 q_tst13 q_tst14 q_tst15 q_tst16 q_tst17 q_tst18 q_tref q_ramping] from_logic
 
 * the logic's output cells and the route to the drivers
 ren0 q_en0 en0 1k
@@ -73,6 +77,7 @@ rtst16 q_tst16 tst16 1k
 rtst17 q_tst17 tst17 1k
 rtst18 q_tst18 tst18 1k
 rtref q_tref tref 1k
+rramping q_ramping ramping 1k
 
 xtrim trim0 trim1 trim2 trim3 trim4 trim_code code=16
 vitest itest 0 0.3
