@@ -390,9 +390,148 @@ def supply_dip(folder):
     return supply_response(folder, "supply_dip", SUPPLY_DIP_V)
 
 
+# DVS ramp at ramp = 1: one code every clock edge at 20 MHz
+CLOCK_HZ = 20e6
+RAMP_SETTING = 1
+RAMP_SLOPE = LSB_OUT * CLOCK_HZ / 2 ** (RAMP_SETTING - 1)
+# Enables that switch within this time of each other make one step, so that the
+# major carry, where five of them move on one edge, is not read as several.
+STEP_MERGE_S = 10e-9
+# steps further apart than this belong to different ramps
+RAMP_GAP_S = 1e-6
+RAMP_FIT_SHARE = 0.8
+RAMP_FIT_GRID_S = 5e-9
+RAMP_LEAST_CODES = 32
+MIDDLE_CODE = 128
+
+
+def applied_codes(enables, high):
+    """Code on the load at each sample, from the 19 enables (columns s0 to s18) against the logic high level."""
+    enables = np.asarray(enables, dtype=float)
+    if enables.ndim != 2 or enables.shape[1] != len(trim.SOURCE_UNITS):
+        raise measure.MeasureError(f"expected {len(trim.SOURCE_UNITS)} enable columns, got {enables.shape}")
+    if not np.all(np.isfinite(enables)):
+        raise measure.MeasureError("an enable holds NaN or infinite values")
+    return (enables > high / 2).astype(int) @ np.asarray(trim.SOURCE_UNITS)
+
+
+def code_steps(time, codes):
+    """(time, code after) of each change of the applied code, enables that switch together taken as one."""
+    time, codes = measure._vectors(time, codes)
+    changes = np.nonzero(np.diff(codes))[0] + 1
+    steps = []
+    for index in changes:
+        if steps and time[index] - steps[-1][0] <= STEP_MERGE_S:
+            steps[-1] = (steps[-1][0], codes[index])
+        else:
+            steps.append((time[index], codes[index]))
+    return steps
+
+
+def find_ramps(steps, start_code=0):
+    """Ramps as (first step time, last step time, code before, code after): runs of one-code steps
+    in one direction, each within RAMP_GAP_S of the last. A jump of more than one code ends a ramp."""
+    ramps = []
+    before = start_code
+    for when, code in steps:
+        direction = code - before
+        last = ramps[-1] if ramps else None
+        if abs(direction) != 1:
+            pass
+        elif last and last[3] == before and when - last[1] <= RAMP_GAP_S and np.sign(last[3] - last[2]) == direction:
+            ramps[-1] = (last[0], when, last[2], code)
+        else:
+            ramps.append((when, when, before, code))
+        before = code
+    return ramps
+
+
+def ramp_slope(time, vout, first, last):
+    """Least-squares slope of vout over the middle 80 % of the span from first to last, on a uniform grid."""
+    span = last - first
+    if span <= 0:
+        raise measure.MeasureError("the ramp has no length")
+    margin = span * (1 - RAMP_FIT_SHARE) / 2
+    grid = np.arange(first + margin, last - margin, RAMP_FIT_GRID_S)
+    if len(grid) < 10 or grid[0] < time[0] or grid[-1] > time[-1]:
+        raise measure.MeasureError("the record does not cover the ramp")
+    slope, _ = measure.best_fit(grid, np.interp(grid, time, vout))
+    return slope
+
+
+def against_direction(vout, rising):
+    """Largest move of vout back from the furthest level it has reached in its direction."""
+    if rising:
+        return float(np.max(np.maximum.accumulate(vout) - vout))
+    return float(np.max(vout - np.minimum.accumulate(vout)))
+
+
+def ramp_figures(time, vout, ramping, codes, high):
+    """Slope error, backstep, overrun and ramping's timing of the ramps across code 128, one each way."""
+    time, vout, ramping, codes = measure._vectors(time, vout, ramping, codes)
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time must rise")
+    if codes[0] != 0:
+        raise measure.MeasureError("the record does not start at code 0")
+    ramps = find_ramps(code_steps(time, codes))
+    rises, falls = edges(time, ramping, high / 2)
+    figures = {}
+    chosen = {}
+    for number, (first, last, start_code, end_code) in enumerate(ramps):
+        rising = end_code > start_code
+        crosses = min(start_code, end_code) < MIDDLE_CODE <= max(start_code, end_code)
+        if not crosses or abs(end_code - start_code) < RAMP_LEAST_CODES:
+            continue
+        name = "up" if rising else "down"
+        if name in chosen:
+            raise measure.MeasureError(f"more than one ramp {name} across code {MIDDLE_CODE}")
+        end = ramps[number + 1][0] if number + 1 < len(ramps) else time[-1]
+        segment = (time >= first) & (time < end)
+        if time[segment][-1] - last < RAMP_GAP_S:
+            raise measure.MeasureError(f"the ramp {name} has no hold after it")
+        slope = ramp_slope(time, vout, first, last)
+        target = vout[segment][-1]
+        figures[f"slope_{name}_mv_us"] = slope * 1e-3
+        figures[f"slope_error_{name}_pct"] = (slope / (RAMP_SLOPE if rising else -RAMP_SLOPE) - 1) * 100
+        figures[f"backstep_{name}_mv"] = against_direction(vout[segment], rising) * 1e3
+        past = vout[segment].max() - target if rising else target - vout[segment].min()
+        figures[f"overrun_{name}_mv"] = past * 1e3
+        figures[f"codes_{name}"] = float(abs(end_code - start_code))
+        # ramping rises with the first step and falls with the last, both from flip-flops of one edge
+        rose = [when for when in rises if first - RAMP_GAP_S <= when <= last]
+        fell = [when for when in falls if first <= when <= end]
+        if not rose:
+            raise measure.MeasureError(f"ramping never rose for the ramp {name}")
+        if not fell:
+            raise measure.MeasureError(f"ramping never fell after the ramp {name}")
+        figures[f"ramping_rise_{name}_ns"] = (rose[-1] - first) * 1e9
+        figures[f"ramping_fall_{name}_ns"] = (fell[0] - last) * 1e9
+        chosen[name] = True
+    if set(chosen) != {"up", "down"}:
+        raise measure.MeasureError(f"expected one ramp each way across code {MIDDLE_CODE} of at least "
+                                   f"{RAMP_LEAST_CODES} codes, found {sorted(chosen) or 'none'}")
+    worst = max(("up", "down"), key=lambda name: abs(figures[f"slope_error_{name}_pct"]))
+    figures["slope_error_pct"] = figures[f"slope_error_{worst}_pct"]
+    figures["backstep_mv"] = max(figures["backstep_up_mv"], figures["backstep_down_mv"])
+    figures["overrun_mv"] = max(figures["overrun_up_mv"], figures["overrun_down_mv"])
+    figures["ramping_fall_ns"] = max(figures["ramping_fall_up_ns"], figures["ramping_fall_down_ns"], key=abs)
+    return figures
+
+
+def ramp(folder):
+    sources = len(trim.SOURCE_UNITS)
+    data = read_table(folder / "ramp.txt", 2 * (2 + sources))
+    time, vout, ramping = data[:, 0], data[:, 1], data[:, 3]
+    enables = data[:, 5::2]
+    high = enables.max()
+    if high <= 0:
+        raise measure.MeasureError("no enable ever rose")
+    return ramp_figures(time, vout, ramping, applied_codes(enables, high), high)
+
+
 BENCHES = {"trim_steps": trim_steps, "supply_step": supply_step, "supply_dip": supply_dip, "linearity": linearity,
            "settling": settling, "buffer_loop": buffer_loop, "bias_loop": bias_loop, "startup": startup, "wakeup": wakeup,
-           "brownout": brownout, "testmode": testmode, "whole": whole}
+           "brownout": brownout, "testmode": testmode, "whole": whole, "ramp": ramp}
 
 
 def main(argv):
