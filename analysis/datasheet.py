@@ -426,6 +426,37 @@ def draw_supply_rejection(run, rows, path):
     return [f"supply_rejection {where}" for where in REJECTION_CORNERS]
 
 
+RAMP_CORNERS = ("tt", "slow", "fast")
+RAMP_WINDOW_S = (12.5e-6, 21e-6)
+
+
+def draw_ramp(run, rows, path):
+    corners = [where for where in RAMP_CORNERS if (run.folder / "spec" / "ramp" / where).is_dir()]
+    if "tt" not in corners:
+        raise MeasureError(f"{run.folder} holds no ramp run at tt")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True, height_ratios=[3, 1])
+    for index, where in enumerate(corners):
+        folder = run.point_folder("ramp", where)
+        data = post.read_table(folder / "ramp.txt", 2 * (2 + len(trim.SOURCE_UNITS)))
+        figures = post.ramp(folder)
+        time, vout, ramping = data[:, 0], data[:, 1], data[:, 3]
+        shown = (time >= RAMP_WINDOW_S[0]) & (time <= RAMP_WINDOW_S[1])
+        label = (f"{where}, slope {figures['slope_up_mv_us']:.2f} and {figures['slope_down_mv_us']:.2f} mV/us, "
+                 f"backstep {figures['backstep_mv']:.2f} mV")
+        top.plot(time[shown] * 1e6, vout[shown] * 1e3, color=f"C{index}", linewidth=1, label=label)
+        bottom.plot(time[shown] * 1e6, ramping[shown] / ramping.max() + 1.2 * index, color=f"C{index}", linewidth=1)
+    top.set_ylabel("vout (mV)")
+    top.set_title(f"DVS ramp at ramp = 1, code 112 to 144 and back (ramp, {', '.join(corners)})")
+    top.legend(loc="lower center", fontsize="small")
+    bottom.set_yticks([1.2 * index + 0.5 for index in range(len(corners))], corners)
+    bottom.set_ylabel("ramping")
+    bottom.set_xlabel("time (us)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    _save(figure, path)
+    return [f"ramp {where}" for where in corners]
+
+
 CURVES = {
     "transfer.png": ("linearity", draw_transfer),
     "settling.png": ("settling", draw_settling),
@@ -434,6 +465,7 @@ CURVES = {
     "trim_steps.png": ("trim_steps", draw_trim),
     "model_inl.png": ("model", draw_model),
     "supply_rejection.png": ("supply_rejection", draw_supply_rejection),
+    "ramp.png": ("ramp", draw_ramp),
 }
 
 

@@ -106,10 +106,10 @@ xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 cload vout 0 20p
 
 .control
-* The ramp's steps are read as they happen, so the time step is held to a fifth of a
-* clock period and xtrtol left at 7, tighter than the whole bench's 20.
-set xtrtol=7
+* With XSPICE models present ngspice cuts trtol to 1 unless xtrtol says otherwise. The
+* ramp is read while it steps, so the step limit is half a clock period.
+set xtrtol=20
 save v(vout) v(ramping) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15) v(en16) v(en17) v(en18)
-tran 5n 21u 0 10n
+tran 5n 21u 0 25n
 wrdata ramp.txt v(vout) v(ramping) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15) v(en16) v(en17) v(en18)
 .endc

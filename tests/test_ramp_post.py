@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from analysis import datasheet
 from analysis.measure import MeasureError
 from analysis.post import LSB_OUT, RAMP_SLOPE, applied_codes, ramp, ramp_figures
 from model import trim
@@ -185,12 +186,32 @@ def test_enables_give_the_applied_code():
         applied_codes(enable_columns(codes)[:, :18], HIGH)
 
 
-def test_the_bench_table_is_read(tmp_path):
+def write_table(folder, gain=1.0):
+    """ramp.txt as the bench writes it, every fifth point of the staircase through the buffer."""
     time, codes, ramping = staircase()
-    time, codes, ramping = time[::5], codes[::5], ramping[::5]
-    vout = np.interp(time, *(lambda t: (t, output(t, staircase()[1])))(staircase()[0]))
+    vout = output(time, codes, gain)
+    time, codes, ramping, vout = time[::5], codes[::5], ramping[::5], vout[::5]
     columns = [time, vout, time, ramping] + [part for column in enable_columns(codes).T for part in (time, column)]
-    np.savetxt(tmp_path / "ramp.txt", np.column_stack(columns))
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "ramp.txt", np.column_stack(columns))
+
+
+def test_the_bench_table_is_read(tmp_path):
+    write_table(tmp_path, gain=1.01)
     found = ramp(tmp_path)
-    assert abs(found["slope_error_pct"]) < 0.2
+    assert found["slope_error_pct"] == pytest.approx(1.0, abs=0.2)
     assert found["codes_up"] == 32
+
+
+def test_the_ramp_curve_is_drawn_at_the_corners_run(tmp_path):
+    for where in ("tt", "slow"):
+        write_table(tmp_path / "run" / "spec" / "ramp" / where)
+    (tmp_path / "run" / "spec" / "values.csv").write_text(",".join(datasheet.VALUE_COLUMNS) + "\n")
+    path = tmp_path / "ramp.png"
+    assert datasheet.draw_ramp(datasheet.Run(tmp_path / "run"), {}, path) == ["ramp tt", "ramp slow"]
+    assert path.stat().st_size > 0
+    # a run without tt is refused
+    (tmp_path / "run" / "spec" / "ramp" / "tt" / "ramp.txt").rename(tmp_path / "moved.txt")
+    (tmp_path / "run" / "spec" / "ramp" / "tt").rmdir()
+    with pytest.raises(MeasureError):
+        datasheet.draw_ramp(datasheet.Run(tmp_path / "run"), {}, path)

@@ -14,7 +14,7 @@ A reference amplifier forces the 0.6 V bench reference across a res_high_po ladd
                    │                  16 reference + 255 units        │dump  │itest    │         ▲ buffer_feedback
                    └── itest                                           vss    itest   load_resistor
  ready_detector ──asleep, ready──► steering, output_hold (buffer supply, output clamp), cascode_bias
- clk rst_n code[7:0] test_en test_step ──► krisetdac_logic ──► en[18:0] tst[18:0] tref
+ clk rst_n code[7:0] test_en test_step ramp[2:0] ──► krisetdac_logic ──► en[18:0] tst[18:0] tref, ramping
 ```
 
 ## Results
@@ -100,7 +100,7 @@ make datasheet # the datasheet's curves and doc/characteristics.rst from the las
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per leaf block, and `krisetdac.spice`, which joins them; `source_array.spice` and `trim_ladder.spice` are written by the scripts beside them |
-| `rtl/` | the control logic in SystemVerilog: code register, thermometer decoder and test sequencer |
+| `rtl/` | the control logic in SystemVerilog: DVS ramp, thermometer decoder and test sequencer |
 | `benches/` | ngspice testbenches; the gain, model and test-sequence benches in Python; the logic's SystemVerilog testbenches under `benches/logic/`; the shared stimulus (`stimulus.spice`, written by `stimulus.py`) |
 | `model/` | the static model of the DAC (`dac.py`), the trim computation (`trim.py`) and the yield record's die draw (`dies.py`) |
 | `analysis/` | measurement code (INL, DNL, best fit, settling, loop gain, phase margin), the figures each bench prints, and the datasheet's and yield record's writers |
@@ -123,7 +123,9 @@ make datasheet # the datasheet's curves and doc/characteristics.rst from the las
 | trim0 to trim4 | input | trim code, 16 (10000b) nominal |
 | clk | input | 20 MHz code clock |
 | rst_n | input | asynchronous reset, every source to the dump; it may be released at any time during power-up, because the sources stay at the dump until the internal ready detector has seen the reference loop settle with the supply above 5/2 of `vref` (about 6 µs after both), whatever `rst_n` and the code inputs do |
-| code[7:0] | input | DAC code |
+| code[7:0] | input | DAC code, the target that the output steps or ramps to |
+| ramp[2:0] | input | DVS ramp setting, static. At 0 a new code is applied at the next clock edge, and at k (1 to 7) the logic moves the output one code every 2^(k-1) edges (46.9 mV/µs at 1, 0.73 mV/µs at 7) |
+| ramping | output | high while the applied code differs from `code`. Reset and test mode clear the applied code, so the output then climbs to its code at the ramp's rate |
 | test_en | input | test mode, asynchronous to `clk`; held low at least 100 ns to clear the sequencer; must be driven, never left floating |
 | test_step | input | next source in test mode, one step for each rising edge however long the pulse; high and low at least 100 ns each, its first rising edge at least 100 ns after `test_en` rises |
 | enable | input | power-down when low, active high, 1.8 V CMOS; rising restarts the power-up sequence; must be driven, never left floating |
