@@ -1,13 +1,12 @@
 // Control logic of the krisetdac setpoint DAC.
 //
-// In normal mode the applied code (level) follows the target on code and is
-// decoded into one steering enable per source: the four MSBs become a 15-source
-// thermometer code and the four LSBs drive the binary sources directly. With
-// ramp at 0 the level takes the target at each clock edge, and with ramp at k it
-// moves one code toward the target every 2^(k-1) edges, while ramping is high.
-// With test_en high every enable is low, the level is cleared, and the test
-// sequencer raises one tst at a time, s0 to s18, then tref for the reference
-// step. Every output comes from a flip-flop.
+// The applied code (level) follows the target on code, at the next clock edge
+// with ramp at 0 or one code every 2^(k-1) edges with ramp at k, and ramping is
+// high until it gets there. The level is decoded into one steering enable per
+// source: the four MSBs become a 15-source thermometer code and the four LSBs
+// drive the binary sources. With test_en high every enable is low, the level is
+// cleared, and the test sequencer raises one tst at a time, s0 to s18, then tref
+// for the reference step. Every output comes from a flip-flop.
 
 `timescale 1ns / 1ps
 
