@@ -447,7 +447,10 @@ def draw_ramp(run, rows, path):
         bottom.plot(time[shown] * 1e6, ramping[shown] / ramping.max() + 1.2 * index, color=f"C{index}", linewidth=1)
     top.set_ylabel("vout (mV)")
     top.set_title(f"DVS ramp at ramp = 1, code 112 to 144 and back (ramp, {', '.join(corners)})")
-    top.legend(loc="lower center", fontsize="small")
+    # headroom above the curves for the legend
+    low, high = top.get_ylim()
+    top.set_ylim(low, high + 0.45 * (high - low))
+    top.legend(loc="upper center", fontsize="small")
     bottom.set_yticks([1.2 * index + 0.5 for index in range(len(corners))], corners)
     bottom.set_ylabel("ramping")
     bottom.set_xlabel("time (us)")

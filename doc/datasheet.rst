@@ -31,7 +31,7 @@ Block diagram
                      │                  16 reference + 255 units      │dump │itest   │          ▲ buffer_feedback
                      └── itest                                        vss   itest  load_resistor
                                           ready_detector ──► ready (steering, output_hold)
-   clk rst_n code[7:0] test_en test_step ──► krisetdac_logic ──► en[18:0] tst[18:0] tref
+   clk rst_n code[7:0] test_en test_step ramp[2:0] ──► krisetdac_logic ──► en[18:0] tst[18:0] tref, ramping
 
 The source array is drawn (``make layout``) and simulated extracted, with
 capacitance, in every bench. The other analog blocks are simulated on their
@@ -77,7 +77,19 @@ Pins
        source is at the dump.
    * - code[7:0]
      - digital in
-     - DAC code, synchronous to ``clk``.
+     - DAC code, synchronous to ``clk``. It is the target that the output
+       steps or ramps to (see DVS ramp).
+   * - ramp[2:0]
+     - digital in
+     - DVS ramp setting, static and synchronous to ``clk``. At 0 a new code
+       is applied at the next clock edge, and at k (1 to 7) the output moves
+       one code every 2^(k-1) clock edges. A change takes effect at the next
+       step.
+   * - ramping
+     - digital out
+     - High while the applied code differs from ``code``, from a flip-flop.
+       It falls on the clock edge that applies the last step, so the buck's
+       power-good logic can wait for it and then for the analog settling.
    * - test_en
      - digital in
      - Test mode, asynchronous to ``clk``. It must stay low at least 100 ns to
@@ -102,7 +114,7 @@ conduct, the reference loop has settled and the supply is above 5/2 of ``vref``
 any time during power-up, and the code inputs may move freely, without the
 output leaving 0 V early.
 
-A code change appears at every switch on one clock edge. The test sequencer
+With ``ramp`` at 0 a code change appears at every switch on one clock edge. The test sequencer
 takes ``test_en`` and ``test_step`` through two-flop synchronisers, so the test
 pin shows the next source at most 200 ns (four clock edges) after a counted
 edge, before the analog settling.
@@ -136,6 +148,104 @@ at 1.46 V, still above the 1.39 to 1.43 V at which the reference loop settles
 on a slow ramp at the slow corner. The trim itself reaches further (0.564 and
 0.636 V both trim to within 0.2 % at tt), but start-up is only proven over
 ±3 %.
+
+DVS ramp
+--------
+
+The logic holds an applied code between the target on ``code`` and the
+decoder. With ``ramp`` at 0 the applied code takes the target at the next clock
+edge, as a plain register would. With ``ramp`` at k from 1 to 7 it moves one
+code toward the target every 2^(k-1) clock edges while ``ramping`` is high, so
+the buck's reference slews at a fixed rate instead of stepping. The first step
+comes at the clock edge after the target changes, and the ramp ends exactly on
+the target. For example, at ``ramp`` = 1 a change from 112 to 144 takes 32
+steps, 1.6 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``ramp``
+     - Clock edges per code
+     - Slope at 20 MHz
+     - 0 to 255
+   * - 0
+     - the whole change on one edge
+     - step
+     - 50 ns
+   * - 1
+     - 1
+     - 46.9 mV/µs
+     - 12.8 µs
+   * - 2
+     - 2
+     - 23.4 mV/µs
+     - 25.5 µs
+   * - 3
+     - 4
+     - 11.7 mV/µs
+     - 51 µs
+   * - 4
+     - 8
+     - 5.86 mV/µs
+     - 102 µs
+   * - 5
+     - 16
+     - 2.93 mV/µs
+     - 204 µs
+   * - 6
+     - 32
+     - 1.46 mV/µs
+     - 408 µs
+   * - 7
+     - 64
+     - 0.73 mV/µs
+     - 816 µs
+
+A target that changes during a ramp turns it around at the next step, never
+by more than one code. A new ``ramp`` setting takes effect from the step after
+the one in progress, and a change to 0 applies the target at that step. Reset
+and test mode both clear the applied code to 0, so after either the output
+climbs to its target at the programmed rate, a soft-start. The thermometer
+decoder changes one thermometer source at most in each step, with the binary
+sources handed over at the carries.
+
+.. image:: ramp.png
+
+The curve shows ``vout`` and ``ramping`` through a ramp from 112 to 144 and
+back at ``ramp`` = 1, with the logic's RTL driving the transistor-level DAC. The
+output follows the staircase about 85 ns late, so the slope fitted over the
+middle 80 % of each direction reads about 0.4 % under the nominal 46.875 mV/µs,
+and ``ramping`` falls on the clock edge of the last step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp at ``ramp`` = 1
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Slope error, worse direction
+     - -0.48 %
+     - -0.47 %
+     - -0.42 %
+     - ±2 %
+   * - Largest step against the ramp's direction
+     - 0.108 mV
+     - 0.170 mV
+     - 0.042 mV
+     - 1.17 mV or less
+   * - Output past the target at the ramp's end
+     - 0.0001 mV
+     - 0.0002 mV
+     - 0.0004 mV
+     - 1.17 mV or less
+
+Every figure in the table comes from ``signoff sim signoff/krisetdac.toml ramp
+--corner C`` at commit 93793be for each corner, with the drawn source array
+extracted and no mismatch. The curve was drawn from the same three runs
+(``python3 -m analysis.datasheet RUN --curve ramp.png``, RUN holding the three
+corners' folders).
 
 Supply rejection
 ----------------
@@ -333,7 +443,7 @@ after trim. That record predates the reference amplifier referenced to
 Logic
 -----
 
-The logic (``rtl/krisetdac_logic.sv``) holds the code register, the 4-to-15
+The logic (``rtl/krisetdac_logic.sv``) holds the DVS ramp, the 4-to-15
 thermometer decoder and the test sequencer, and every output comes from a
 flip-flop. Its self-checking testbench and reset test run in Icarus (``logic``
 bench), and ``flow/`` takes it through OpenROAD's stock flow for sky130hd with

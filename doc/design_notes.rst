@@ -969,6 +969,70 @@ Test mode through the logic
    moved on, and the d_cosim shim reports time reversal, which the bench takes
    as a failed run.
 
+DVS ramp
+   The logic keeps the applied code ``level`` between ``code`` and the
+   decoder. A six-bit wait counter is loaded with 2^(k-1) - 1 when a step is
+   taken and counts down to zero, where it rests. At zero the level moves one
+   code toward ``code``, or takes it whole with ``ramp`` at 0. Because the
+   counter rests at zero, the first step comes at the edge after the target
+   changes, and with ``ramp`` at 0 ``en`` keeps its latency of one edge from
+   ``code``, so the ``whole`` and ``sequence`` benches run unchanged (``whole``
+   at tt gives ``error_lsb`` 0.0706 and ``step_error_lsb`` 0.0088, and
+   ``sequence`` 0 wrong steps, at commit 1111589). The counter is loaded from
+   ``ramp`` only when a step is taken, so a new setting applies from the step
+   after the one in progress. ``en`` and ``ramping`` are both registered from
+   the next level, so ``ramping`` falls on the edge of the last step. The
+   reference model counts the edges since the last move instead of a
+   counter, and the cases run every setting up and down across the major
+   carry with the spacing of each step checked, full scale both ways, a
+   reversal, a target moved to the level reached, rate changes mid-ramp
+   (5 to 1 to 6 to 2, and 4 to 0), test mode and reset mid-ramp with the
+   soft-start after each, and 300 random targets and settings. The ``logic``
+   bench gives 0 failures and 0 unknowns. On copies of the RTL it caught a
+   wait one edge long (13708 failures), ``ramping`` taken from the registered
+   level, one edge late (943), the level kept through test mode (3008) and the
+   planted fault below (2453).
+
+Flow after the ramp went in
+   ``make flow`` at commit 93793be gives 31.06 ns of setup slack at the slow
+   corner, 0.0957 ns of hold slack at the fast corner and no routing
+   violation (37.83 and 0.132 ns before, in run I). The synthesised block grew
+   to 386 cells (3503 µm²). The worst hold is still in the asynchronous group,
+   the removal checks of the synchronised reset, which now also clears the
+   level, the wait counter and ``ramping``. The worst hold of a clocked path is
+   0.1538 ns, also at fast. The slack is positive but under the 0.1 ns hold
+   margin that the flow's configuration asks for, so a later change to the
+   logic should watch it.
+
+The ramp bench ramped 16 codes
+   The first run of the ``ramp`` bench drove the code bus to 128 instead of
+   144, because ``code4`` fell with ``code6`` and ``code5`` (144 is
+   10010000b). The post found no ramp of 32 codes across code 128 and failed,
+   as it should. The slopes of those 16-code ramps read -3.8 % up and -3.2 %
+   down (tt), because the output follows the staircase about 85 ns late, with
+   a first-order tail, and the fit over the middle 80 % of a 16-code ramp
+   starts only 75 ns after the first step. Over 32 codes the same lag costs
+   about -0.4 %, and the bench now reads -0.48 % at tt.
+
+The soft-start made the ramp bench slow
+   With ``ramp`` at 1 from the reset, the output first climbed from code 0 to
+   112, which added 111 code changes at about 100 Newton iterations each, and
+   the run at tt took 6 min 33 s for 23 µs. ``ramp`` is now held at 0 until
+   12 µs, so code 112 is applied at once after the reset and the reference
+   comes up under it. The run then took 3 min 56 s at tt, 3 min 44 s at slow
+   and 3 min 44 s at fast for 21 µs, with two runs side by side. The climb
+   after reset is left to the ``logic`` bench.
+
+A longer time step stopped the co-simulation
+   To get nearer 2 minutes a corner we tried ``xtrtol`` at 20 with a 25 ns
+   step limit, as ``whole`` runs, in place of 7 and 10 ns. A hand run at tt
+   took 3 min 5 s and read figures within 0.012 % and 0.004 mV of the tighter
+   run, but its log held four time-reversal errors from the d_cosim shim, and
+   the same deck under ``signoff sim`` failed on them at tt and at slow. With
+   the larger steps ngspice rejects more time points after Icarus has already
+   taken a clock edge, and during a ramp every edge moves the enables. The
+   deck is back at 7 and 10 ns, which gave no such error at any corner.
+
 Planted faults
 --------------
 
@@ -1000,6 +1064,16 @@ The ready detector's divider switch tied on
    The power-down fault ties the gate of the switch at the bottom of the
    supply divider to vdd, so the divider keeps drawing with ``enable`` low.
    ``shutdown_current_tt`` reads 5.72 µA against 0.017 µA intact (run H).
+
+The ramp passes its target
+   The logic fault compares the target with the level using ``>=`` instead of
+   ``>``, so with ``ramp`` set a level that has reached its target takes one
+   more step up when its next step is due and comes back on the following
+   edge, and does it again every 2^(k-1) + 1 edges while the target holds.
+   The ``logic`` bench reads 2453 failures on a patched copy (``signoff sim
+   signoff/krisetdac.toml logic``). With ``ramp`` at 0 nothing changes, so the
+   transistor-level benches, which all hold ``ramp`` at 0 except ``ramp``
+   itself, would not see it.
 
 Yield record
 ------------
