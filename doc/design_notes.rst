@@ -941,9 +941,10 @@ Test sequencer
    resets high for the same reason: a ``test_step`` already high at release is
    not taken for an edge. The ``logic`` bench gives 0 failures and 0 unknown
    outputs after reset. Beside the planted fault (``test_step`` taken as a
-   level, 1452 failures) it also caught a dropped synchroniser stage, two
-   swapped binary enables, a missing stop at the reference step and an index
-   left set when ``test_en`` falls, each applied to a copy of the RTL.
+   level, 1452 failures, and 1459 since the ramp cases went in) it also
+   caught a dropped synchroniser stage, two swapped binary enables, a missing
+   stop at the reference step and an index left set when ``test_en`` falls,
+   each applied to a copy of the RTL.
 
 Slow corner of the flow
    The flow's own metrics give only the worst slack over both corners, so a
