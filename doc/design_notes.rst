@@ -1020,13 +1020,14 @@ The soft-start made the ramp bench slow
    112, which added 111 code changes at about 100 Newton iterations each, and
    the run at tt took 6 min 33 s for 23 µs. ``ramp`` is now held at 0 until
    12 µs, so code 112 is applied at once after the reset and the reference
-   comes up under it. The run then took 3 min 56 s at tt, 3 min 44 s at slow
-   and 3 min 44 s at fast for 21 µs, with two runs side by side. The climb
+   comes up under it. A run of 21 µs now takes 3 min 58 s at each of tt, slow
+   and fast (commit 93793be), still twice the 2 minutes we aimed at. The climb
    after reset is left to the ``logic`` bench.
 
 A longer time step stopped the co-simulation
    To get nearer 2 minutes a corner we tried ``xtrtol`` at 20 with a 25 ns
-   step limit, as ``whole`` runs, in place of 7 and 10 ns. A hand run at tt
+   step limit in place of 7 and 10 ns (``whole`` runs at 20 with 50 ns, but
+   its code changes only 22 times). A hand run at tt
    took 3 min 5 s and read figures within 0.012 % and 0.004 mV of the tighter
    run, but its log held four time-reversal errors from the d_cosim shim, and
    the same deck under ``signoff sim`` failed on them at tt and at slow. With
