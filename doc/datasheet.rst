@@ -156,9 +156,10 @@ The logic holds an applied code between the target on ``code`` and the
 decoder. With ``ramp`` at 0 the applied code takes the target at the next clock
 edge, as a plain register would. With ``ramp`` at k from 1 to 7 it moves one
 code toward the target every 2^(k-1) clock edges while ``ramping`` is high, so
-the buck's reference slews at a fixed rate instead of stepping. The first step
-comes at the clock edge after the target changes, and the ramp ends exactly on
-the target. For example, at ``ramp`` = 1 a change from 112 to 144 takes 32
+the buck's reference slews at a fixed rate instead of stepping. Two steps are
+never closer than 2^(k-1) edges, and a new target gets its first step at the
+next clock edge once that spacing from the last step has passed. The ramp ends
+exactly on the target. For example, at ``ramp`` = 1 a change from 112 to 144 takes 32
 steps, 1.6 µs.
 
 .. list-table::
