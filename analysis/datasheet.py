@@ -427,7 +427,7 @@ def draw_supply_rejection(run, rows, path):
 
 
 RAMP_CORNERS = ("tt", "slow", "fast")
-RAMP_WINDOW_S = (12.5e-6, 21e-6)
+RAMP_WINDOW_S = (4.5e-6, 12e-6)
 
 
 def draw_ramp(run, rows, path):

@@ -8,10 +8,10 @@ vref vref_pin 0 {vref}
 rref vref_pin vref 100
 
 * clock, reset, ramp setting and code bus
-* ramp is held at 0 until 12 us, so the target of 112 is applied straight after the
-* reset and the reference comes up under it. Each code change costs about 100 Newton
+* ramp is held at 0 until 4 us, so the target of 112 is applied straight after the
+* reset, and the output has settled by 2 us. Each code change costs about 100 Newton
 * iterations, and a soft-start climb would add 111 of them. The bus then moves to 144
-* at 13 us and back at 17 us, 10 ns after a clock edge.
+* at 5 us and back at 8.5 us, 10 ns after a clock edge.
 vclock_control clock_control 0 0.5
 aclock clock_control d_clk clock_source
 .model clock_source d_osc cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0 rise_delay=200p fall_delay=200p
@@ -19,13 +19,13 @@ vrst rst_n 0 pwl 0 0 0.5u 0 0.501u {vdd}
 vtest_en test_en 0 0
 vtest_step test_step 0 0
 
-vramp_set ramp_set 0 pwl 0 0 12.02u 0 12.021u {vdd}
+vramp_set ramp_set 0 pwl 0 0 4.02u 0 4.021u {vdd}
 rramp2 ramp2 0 1k
 rramp1 ramp1 0 1k
 rramp0 ramp_set ramp0 1k
 
-vcode_rise code_rise 0 pwl 0 0 13.01u 0 13.011u {vdd} 17.01u {vdd} 17.011u 0
-vcode_fall code_fall 0 pwl 0 {vdd} 13.01u {vdd} 13.011u 0 17.01u 0 17.011u {vdd}
+vcode_rise code_rise 0 pwl 0 0 5.01u 0 5.011u {vdd} 8.51u {vdd} 8.511u 0
+vcode_fall code_fall 0 pwl 0 {vdd} 5.01u {vdd} 5.011u 0 8.51u 0 8.511u {vdd}
 vcode_high code_high 0 {vdd}
 rcode7 code_rise code7 1k
 rcode6 code_fall code6 1k
@@ -110,6 +110,6 @@ cload vout 0 20p
 * points after Icarus had taken a clock edge, and the d_cosim shim stopped on time reversal.
 set xtrtol=7
 save v(vout) v(ramping) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15) v(en16) v(en17) v(en18)
-tran 5n 21u 0 10n
+tran 5n 12u 0 10n
 wrdata ramp.txt v(vout) v(ramping) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15) v(en16) v(en17) v(en18)
 .endc
