@@ -228,7 +228,7 @@ and ``ramping`` falls on the clock edge of the last step.
      - Limit
    * - Slope error, worse direction
      - -0.48 %
-     - -0.47 %
+     - -0.48 %
      - -0.42 %
      - ±2 %
    * - Largest step against the ramp's direction
@@ -243,7 +243,7 @@ and ``ramping`` falls on the clock edge of the last step.
      - 1.17 mV or less
 
 Every figure in the table comes from ``signoff sim signoff/krisetdac.toml ramp
---corner C`` at commit 93793be for each corner, with the drawn source array
+--corner C`` at commit 8395944 for each corner, with the drawn source array
 extracted and no mismatch. The curve was drawn from the same three runs
 (``python3 -m analysis.datasheet RUN --curve ramp.png``, RUN holding the three
 corners' folders).

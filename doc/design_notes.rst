@@ -1019,10 +1019,17 @@ The soft-start made the ramp bench slow
    With ``ramp`` at 1 from the reset, the output first climbed from code 0 to
    112, which added 111 code changes at about 100 Newton iterations each, and
    the run at tt took 6 min 33 s for 23 µs. ``ramp`` is now held at 0 until
-   12 µs, so code 112 is applied at once after the reset and the reference
-   comes up under it. A run of 21 µs now takes 3 min 58 s at each of tt, slow
-   and fast (commit 93793be), still twice the 2 minutes we aimed at. The climb
-   after reset is left to the ``logic`` bench.
+   the ramps begin, so code 112 is applied at once after the reset, and the
+   climb after reset is left to the ``logic`` bench. That run of 21 µs took
+   3 min 58 s at each of tt, slow and fast (commit 93793be). The output was
+   within 0.1 LSB of code 112 from 1.9 µs at all three corners, because the
+   supply is up from the operating point, so the ramps now start at 5 µs and
+   the run ends at 12 µs. It takes 3 min 23 s at tt and 3 min 24 s at slow
+   (commit 8395944, two runs side by side while other simulations shared the
+   machine), with every figure within 0.003 % and 0.001 mV of the longer run.
+   A run cut at 12.9 µs, before any ramp, took 2 min 8 s of processor time,
+   so most of the cost is the operating point and the first microseconds,
+   and the bench stays above the 2 minutes we aimed at.
 
 A longer time step stopped the co-simulation
    To get nearer 2 minutes a corner we tried ``xtrtol`` at 20 with a 25 ns
@@ -1030,7 +1037,9 @@ A longer time step stopped the co-simulation
    its code changes only 22 times). A hand run at tt
    took 3 min 5 s and read figures within 0.012 % and 0.004 mV of the tighter
    run, but its log held four time-reversal errors from the d_cosim shim, and
-   the same deck under ``signoff sim`` failed on them at tt and at slow. With
+   the same deck under ``signoff sim`` failed on them at tt and at slow. A
+   hand run with ``xtrtol`` at 7 and the 25 ns limit held five such errors and
+   saved only 5 % of the processor time, so the step limit is the cause. With
    the larger steps ngspice rejects more time points after Icarus has already
    taken a clock edge, and during a ramp every edge moves the enables. The
    deck is back at 7 and 10 ns, which gave no such error at any corner.
