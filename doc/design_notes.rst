@@ -1029,7 +1029,8 @@ The soft-start made the ramp bench slow
    machine), with every figure within 0.003 % and 0.001 mV of the longer run.
    A run cut at 12.9 µs, before any ramp, took 2 min 8 s of processor time,
    so most of the cost is the operating point and the first microseconds,
-   and the bench stays above the 2 minutes we aimed at.
+   and the bench stays above the 2 minutes we aimed at. Its three runs add
+   190 to 197 s of processor time each to CI, about 10 processor-minutes.
 
 A longer time step stopped the co-simulation
    To get nearer 2 minutes a corner we tried ``xtrtol`` at 20 with a 25 ns
