@@ -504,6 +504,8 @@ def ramp_figures(time, vout, ramping, codes, high):
             raise measure.MeasureError(f"ramping never rose for the ramp {name}")
         if not fell:
             raise measure.MeasureError(f"ramping never fell after the ramp {name}")
+        if fell[0] < last - STEP_MERGE_S:
+            raise measure.MeasureError(f"ramping fell {(last - fell[0]) * 1e9:.0f} ns before the last step of the ramp {name}")
         figures[f"ramping_rise_{name}_ns"] = (rose[-1] - first) * 1e9
         figures[f"ramping_fall_{name}_ns"] = (fell[0] - last) * 1e9
         chosen[name] = True

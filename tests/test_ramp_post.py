@@ -123,6 +123,11 @@ def test_ramping_that_never_moves_fails():
         ramp_figures(time, vout, np.zeros_like(ramping), codes, HIGH)
     with pytest.raises(MeasureError, match="fell"):
         ramp_figures(time, vout, np.where(time > UP, HIGH, 0.0), codes, HIGH)
+    # low for one clock period in the middle of the way down
+    gap = ramping.copy()
+    gap[(time > DOWN + 10 * PERIOD) & (time < DOWN + 11 * PERIOD)] = 0.0
+    with pytest.raises(MeasureError, match="before the last step"):
+        ramp_figures(time, vout, gap, codes, HIGH)
 
 
 def test_ramps_that_miss_code_128_or_jump_fail():
