@@ -72,7 +72,7 @@ module logic_reset_tb;
       check_clocks(3, "stepping");
     end
 
-    // ramp is left unknown through test mode, which clears the ramp
+    // ramp was unknown through test mode, which holds the level and its wait at 0
     // test_step left unknown in normal mode never reaches the outputs
     ramp = 3'd1;
     test_en = 1'b0;
