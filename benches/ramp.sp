@@ -106,8 +106,8 @@ xdut vdd vss vref vout itest trim0 trim1 trim2 trim3 trim4
 cload vout 0 20p
 
 .control
-* xtrtol stays at 7 with a 10 ns step limit. At 20 with 25 ns, ngspice rejected time
-* points after Icarus had taken a clock edge, and the d_cosim shim stopped on time reversal.
+* The step limit stays at 10 ns. With 25 ns ngspice rejected time points after Icarus
+* had taken a clock edge, and the d_cosim shim stopped on time reversal.
 set xtrtol=7
 save v(vout) v(ramping) v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15) v(en16) v(en17) v(en18)
 tran 5n 12u 0 10n
