@@ -40,9 +40,9 @@ xpcas_p stage1 vbpc mir_p vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 p
 * Source of 75 uA. A rising step must be slew-limited by the first stage
 * (6.25 uA into Cc) and not by this source into 20 pF, or stage1 falls until
 * out_n turns off and the output overshoots while stage1 climbs back.
-xout_p out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=12 ad=41.76 as=48.72 pd=291.48 ps=340.06
+xout_p out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=6 ad=55.68 as=41.76 pd=386.32 ps=289.74
 * wide for gain at 37.5 mV, where it is in triode
-xout_n out stage1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xout_n out stage1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=4 ad=34.8 as=23.2 pd=241.74 ps=161.16
 
 * Miller compensation
 * 10 kohm puts the zero in the left half plane, near 7 MHz

@@ -3,7 +3,7 @@
 
 # Floorplan
 #
-# Every device sits in one of seven rows stacked top to bottom, pfets first. A row
+# Every device sits in one of eight rows stacked top to bottom, pfets first. A row
 # carries its nets in metal2 tracks over the diffusion, and each track runs left to
 # the routing channel, where every net has one vertical metal3 trunk. Gates are
 # picked up above the row (or below it, for a second gate net) by metal1 risers
@@ -97,8 +97,8 @@ proc place {name type x y w l nf} {
 # An instance is {name type w l nf drain gate source side}: side says whether its
 # gate is picked up above (top) or below (bottom) the row. A diode (drain on its
 # gate) ties its drain contacts to its own gate contacts in metal1; a dummy has
-# all three on one net and is dropped by LVS. tracks lists {net offset} pairs, the
-# offsets from the row's centre line.
+# all three on one net and is dropped by LVS. tracks lists {net offsets} pairs, the
+# offsets from the row's centre line, one track for each.
 set row_gap 0.6
 proc row {y kind tracks instances} {
     global row_x0 row_gap
@@ -144,9 +144,10 @@ proc row {y kind tracks instances} {
                 if {$drain ne $source} { continue }
             }
             if {![info exists track($net)]} { error "$name: no track for $net" }
-            set offset $track($net)
-            if {abs($offset) + 0.16 > $w / 2.0} { error "$name: track $net outside W $w" }
-            via1 $column_x [expr {$y + $offset}]
+            foreach offset $track($net) {
+                if {abs($offset) + 0.16 > $w / 2.0} { error "$name: track $net outside W $w" }
+                via1 $column_x [expr {$y + $offset}]
+            }
             set reach($net) [expr {max([expr {[info exists reach($net)] ? $reach($net) : 0}], $column_x)}]
         }
 
@@ -171,7 +172,9 @@ proc row {y kind tracks instances} {
         } elseif {[string match *@bottom $key]} {
             line [lindex [split $key @] 0] $bottom_line $reach($key)
         } else {
-            line $key [expr {$y + $track($key)}] $reach($key)
+            foreach offset $track($key) {
+                line $key [expr {$y + $offset}] $reach($key)
+            }
         }
     }
     return [list $x $top_line $bottom_line]
@@ -192,55 +195,90 @@ proc row_tap {kind net y x1} {
 
 load buffer_amp -force
 
-# Row 1: devices on vbp
+# Output devices
 #
-# Output source, tail and the two bias diodes share gate and source, so one row
-# and one gate line serve them all.
+# The two output devices are drawn as a few long fingers, 6 of W 48 and 4 of
+# W 40, in rows of their own. Drawn as 48 and 32 short fingers they gave the
+# extraction 80 parallel devices, and the DAC's operating point at the slow
+# corner then failed every stepping method. Each finger's metal1 columns meet
+# interleaved metal2 tracks every 6 um (5 um for the nfet) along the width, so
+# no current runs far in metal1. A tap on either side of the fingers keeps the
+# middle of the diffusion within the 15 um of latch-up rules LU.2 and LU.3,
+# which a tap above the row alone does not.
+
+# taps beside a wide row, strapped to net by the row's own tracks
+proc side_taps {kind net y w x1 offsets} {
+    global row_x0
+    set left [expr {$row_x0 - 0.85}]
+    set right [expr {$x1 + 0.25}]
+    foreach x [list $left $right] {
+        tap $kind [expr {$x - 0.35}] [expr {$y - $w / 2.0}] [expr {$x + 0.35}] [expr {$y + $w / 2.0}]
+        foreach offset $offsets {
+            via1 $x [expr {$y + $offset}]
+        }
+    }
+    foreach offset $offsets {
+        line $net [expr {$y + $offset}] $right
+    }
+}
+
+# Row 1: output pfet
 set y1 0.0
-lassign [row $y1 pfet {vdd -1.8 vbp -1.2 vbnc -0.6 tail 0.6 out 1.8} {
+set vdd_offsets {-21 -9 3 15}
+lassign [row $y1 pfet [list vdd $vdd_offsets out {-15 -3 9 21}] {
+    {xout_p pfet 48 1 6 out vbp vdd top}
+}] end1 top1 bottom1
+side_taps n vdd $y1 48 $end1 $vdd_offsets
+row_tap n vdd [expr {$top1 + 1.1}] $end1
+
+# Row 2: devices on vbp
+#
+# Tail and the two bias diodes share gate and source, so one row and one gate
+# line serve them all.
+set y2 [expr {$bottom1 - 1.2 - [row_height pfet 6]}]
+lassign [row $y2 pfet {vdd -1.8 vbp -1.2 vbnc -0.6 tail 0.6} {
     {xbias_cnp pfet 6 1 1 vbnc vbp vdd top}
     {xbias_p pfet 6 1 2 vbp vbp vdd top}
     {xtail pfet 6 1 4 tail vbp vdd top}
-    {xout_p pfet 6 1 48 out vbp vdd top}
-}] end1 top1 bottom1
-row_tap n vdd [expr {$top1 + 1.1}] $end1
+}] end2 top2 bottom2
+row_tap n vdd [expr {$top2 + 1.1}] $end2
 
-# Row 2: mirror
+# Row 3: mirror
 #
 # Four units a side of W 6, in the order ABBA BAAB with a dummy at each end: the
 # sides share one centroid, so a gradient along the row cancels to first order,
 # and every unit sees a neighbour on both sides.
-set y2 [expr {$bottom1 - 1.2 - [row_height pfet 6]}]
+set y3 [expr {$bottom2 - 1.2 - [row_height pfet 6]}]
 set mirror_units {}
 lappend mirror_units {xmir_dl pfet 6 1.5 2 vdd vdd vdd top}
 foreach side {n p p n p n n p} index {1 2 3 4 5 6 7 8} {
     lappend mirror_units [list xmir_${side}$index pfet 6 1.5 2 mir_$side mirror vdd top]
 }
 lappend mirror_units {xmir_dr pfet 6 1.5 2 vdd vdd vdd top}
-lassign [row $y2 pfet {vdd -1.2 mir_n 0.6 mir_p 1.8} $mirror_units] end2 top2 bottom2
-row_tap n vdd [expr {$top2 + 1.1}] $end2
+lassign [row $y3 pfet {vdd -1.2 mir_n 0.6 mir_p 1.8} $mirror_units] end3 top3 bottom3
+row_tap n vdd [expr {$top3 + 1.1}] $end3
 
-# Row 3: mirror cascodes and their bias diode
+# Row 4: mirror cascodes and their bias diode
 #
 # ABBA puts both cascodes' centroids at the middle of the pair of them, so a
 # linear gradient along the row moves the two alike.
-set y3 [expr {$bottom2 - 1.2 - [row_height pfet 4]}]
-lassign [row $y3 pfet {mir_p -1.2 stage1 -0.6 vdd 0 mirror 0.6 mir_n 1.2} {
+set y4 [expr {$bottom3 - 1.2 - [row_height pfet 4]}]
+lassign [row $y4 pfet {mir_p -1.2 stage1 -0.6 vdd 0 mirror 0.6 mir_n 1.2} {
     {xpcas_n1 pfet 4 1 2 mirror vbpc mir_n top}
     {xpcas_p1 pfet 4 1 2 stage1 vbpc mir_p top}
     {xpcas_p2 pfet 4 1 2 stage1 vbpc mir_p top}
     {xpcas_n2 pfet 4 1 2 mirror vbpc mir_n top}
     {xbias_cp pfet 0.5 2.5 1 vbpc vbpc vdd top}
-}] end3 top3 bottom3
-row_tap n vdd [expr {$top3 + 1.1}] $end3
-set vdd_well_bottom [expr {$bottom3 - 0.8}]
+}] end4 top4 bottom4
+row_tap n vdd [expr {$top4 + 1.1}] $end4
+set vdd_well_bottom [expr {$bottom4 - 0.8}]
 
-# Row 4: input pair in its own well, tied to tail
+# Row 5: input pair in its own well, tied to tail
 #
 # The same ABBA BAAB order as the mirror with a dummy at each end, so gradients
 # in threshold and oxide cancel between inn (A) and inp (B). The well at tail
 # keeps the pair's Vsb at zero over the common-mode range.
-set y4 [expr {$vdd_well_bottom - 2.0 - [row_height pfet 6]}]
+set y5 [expr {$vdd_well_bottom - 2.0 - [row_height pfet 6]}]
 set pair_units {}
 lappend pair_units {xpair_dl pfet 6 1.5 2 tail tail tail top}
 foreach side {n p p n p n n p} index {1 2 3 4 5 6 7 8} {
@@ -249,26 +287,26 @@ foreach side {n p p n p n n p} index {1 2 3 4 5 6 7 8} {
     lappend pair_units [list xpair_${side}$index pfet 6 1.5 2 fold_$side $gate tail $gate_side]
 }
 lappend pair_units {xpair_dr pfet 6 1.5 2 tail tail tail top}
-lassign [row $y4 pfet {fold_p -1.8 tail 0 fold_n 1.8} $pair_units] end4 top4 bottom4
-row_tap n tail [expr {$top4 + 1.1}] $end4
+lassign [row $y5 pfet {fold_p -1.8 tail 0 fold_n 1.8} $pair_units] end5 top5 bottom5
+row_tap n tail [expr {$top5 + 1.1}] $end5
 
-# Row 5: nfet cascodes and their bias diode, ABBA for the same reason
-set y5 [expr {$bottom4 - 2.5 - [row_height nfet 4]}]
-lassign [row $y5 nfet {fold_p -1.2 stage1 -0.6 vss 0 mirror 0.6 fold_n 1.2} {
+# Row 6: nfet cascodes and their bias diode, ABBA for the same reason
+set y6 [expr {$bottom5 - 2.5 - [row_height nfet 4]}]
+lassign [row $y6 nfet {fold_p -1.2 stage1 -0.6 vss 0 mirror 0.6 fold_n 1.2} {
     {xncas_n1 nfet 4 1 1 mirror vbnc fold_n top}
     {xncas_p1 nfet 4 1 1 stage1 vbnc fold_p top}
     {xncas_p2 nfet 4 1 1 stage1 vbnc fold_p top}
     {xncas_n2 nfet 4 1 1 mirror vbnc fold_n top}
     {xbias_cn nfet 0.42 5 1 vbnc vbnc vss top}
-}] end5 top5 bottom5
-row_tap p vss [expr {$top5 + 1.1}] $end5
+}] end6 top6 bottom6
+row_tap p vss [expr {$top6 + 1.1}] $end6
 
-# Row 6: folding sinks and the ib_buf mirror
+# Row 7: folding sinks and the ib_buf mirror
 #
 # Sinks ABBA, which cancels a gradient along the row between the two folding
 # currents. The ib_buf diode and the two bias outputs share their gate line.
-set y6 [expr {$bottom5 - 1.2 - [row_height nfet 12]}]
-lassign [row $y6 nfet {fold_p -2.4 vbp -0.6 vss 0 vbpc 0.6 fold_n 2.4} {
+set y7 [expr {$bottom6 - 1.2 - [row_height nfet 12]}]
+lassign [row $y7 nfet {fold_p -2.4 vbp -0.6 vss 0 vbpc 0.6 fold_n 2.4} {
     {xsink_n1 nfet 12 12 1 fold_n ib_buf vss top}
     {xsink_p1 nfet 12 12 1 fold_p ib_buf vss top}
     {xsink_p2 nfet 12 12 1 fold_p ib_buf vss top}
@@ -276,22 +314,25 @@ lassign [row $y6 nfet {fold_p -2.4 vbp -0.6 vss 0 vbpc 0.6 fold_n 2.4} {
     {xbias_n nfet 6 6 1 ib_buf ib_buf vss top}
     {xbias_pn nfet 6 6 1 vbp ib_buf vss top}
     {xbias_cpn nfet 3 6 1 vbpc ib_buf vss top}
-}] end6 top6 bottom6
-row_tap p vss [expr {$top6 + 1.1}] $end6
-
-# Row 7: output nfet
-set y7 [expr {$bottom6 - 1.2 - [row_height nfet 5]}]
-lassign [row $y7 nfet {vss -0.6 out 0.6} {
-    {xout_n nfet 5 0.5 32 out stage1 vss top}
 }] end7 top7 bottom7
 row_tap p vss [expr {$top7 + 1.1}] $end7
-set bottom_tap [expr {$bottom7 - 1.0}]
-row_tap p vss $bottom_tap $end7
+
+# Row 8: output nfet
+set y8 [expr {$bottom7 - 1.2 - [row_height nfet 40]}]
+set vss_offsets {-17.5 -7.5 2.5 12.5}
+lassign [row $y8 nfet [list vss $vss_offsets out {-12.5 -2.5 7.5 17.5}] {
+    {xout_n nfet 40 0.5 4 out stage1 vss top}
+}] end8 top8 bottom8
+side_taps p vss $y8 40 $end8 $vss_offsets
+row_tap p vss [expr {$top8 + 1.1}] $end8
+set bottom_tap [expr {$bottom8 - 1.0}]
+row_tap p vss $bottom_tap $end8
 
 # N-wells: one for the vdd rows, one for the pair
-set right_edge [expr {max($end1, $end2, $end3, $end4, $end5, $end6, $end7) + 1.0}]
+set right_edge [expr {max($end1, $end2, $end3, $end4, $end5, $end6, $end7, $end8) + 1.0}]
 rect nwell [expr {$row_x0 - 1.0}] $vdd_well_bottom $right_edge [expr {$top1 + 2.0}]
-rect nwell [expr {$row_x0 - 1.0}] [expr {$bottom4 - 0.8}] [expr {$end4 + 1.0}] [expr {$top4 + 2.0}]
+rect nwell [expr {$row_x0 - 1.6}] [expr {$y1 - 24.5}] [expr {$end1 + 1.2}] [expr {$y1 + 24.5}]
+rect nwell [expr {$row_x0 - 1.0}] [expr {$bottom5 - 0.8}] [expr {$end5 + 1.0}] [expr {$top5 + 2.0}]
 
 # Nulling resistor, turned to lie along the bottom
 #
