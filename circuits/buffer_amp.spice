@@ -42,7 +42,7 @@ xpcas_p stage1 vbpc mir_p vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 p
 * out_n turns off and the output overshoots while stage1 climbs back.
 xout_p out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=1 nf=6 ad=55.68 as=41.76 pd=386.32 ps=289.74
 * wide for gain at 37.5 mV, where it is in triode
-xout_n out stage1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=4 ad=34.8 as=23.2 pd=241.74 ps=161.16
+xout_n out stage1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * Miller compensation
 * 10 kohm puts the zero in the left half plane, near 7 MHz

@@ -197,14 +197,15 @@ load buffer_amp -force
 
 # Output devices
 #
-# The two output devices are drawn as a few long fingers, 6 of W 48 and 4 of
-# W 40, in rows of their own. Drawn as 48 and 32 short fingers they gave the
-# extraction 80 parallel devices, and the DAC's operating point at the slow
-# corner then failed every stepping method. Each finger's metal1 columns meet
-# interleaved metal2 tracks every 6 um (5 um for the nfet) along the width, so
-# no current runs far in metal1. A tap on either side of the fingers keeps the
-# middle of the diffusion within the 15 um of latch-up rules LU.2 and LU.3,
-# which a tap above the row alone does not.
+# The output pfet is 6 fingers of W 48 and the output nfet one finger of W 160,
+# each in a row of its own. Drawn as 48 and 32 short fingers, or with several
+# fingers on both devices, they came out of the extraction as parallel devices
+# on out, and the DAC's operating point at the slow corner failed every stepping
+# method. It converges again once either device is a single one, and the nfet
+# is the shorter of the two. The fingers meet interleaved metal2 tracks every
+# 6 um (pfet) or 5 um (nfet) along their width, so no current runs far in
+# metal1. A tap on either side keeps the middle of the diffusion within the
+# 15 um of latch-up rules LU.2 and LU.3, which a tap above the row does not.
 
 # taps beside a wide row, strapped to net by the row's own tracks
 proc side_taps {kind net y w x1 offsets} {
@@ -318,12 +319,17 @@ lassign [row $y7 nfet {fold_p -2.4 vbp -0.6 vss 0 vbpc 0.6 fold_n 2.4} {
 row_tap p vss [expr {$top7 + 1.1}] $end7
 
 # Row 8: output nfet
-set y8 [expr {$bottom7 - 1.2 - [row_height nfet 40]}]
-set vss_offsets {-17.5 -7.5 2.5 12.5}
-lassign [row $y8 nfet [list vss $vss_offsets out {-12.5 -2.5 7.5 17.5}] {
-    {xout_n nfet 40 0.5 4 out stage1 vss top}
+set y8 [expr {$bottom7 - 1.2 - [row_height nfet 160]}]
+set vss_offsets {}
+set out_offsets {}
+for {set track 0} {$track < 16} {incr track} {
+    lappend vss_offsets [expr {-77.5 + 10.0 * $track}]
+    lappend out_offsets [expr {-72.5 + 10.0 * $track}]
+}
+lassign [row $y8 nfet [list vss $vss_offsets out $out_offsets] {
+    {xout_n nfet 160 0.5 1 out stage1 vss top}
 }] end8 top8 bottom8
-side_taps p vss $y8 40 $end8 $vss_offsets
+side_taps p vss $y8 160 $end8 $vss_offsets
 row_tap p vss [expr {$top8 + 1.1}] $end8
 set bottom_tap [expr {$bottom8 - 1.0}]
 row_tap p vss $bottom_tap $end8
