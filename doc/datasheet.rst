@@ -39,7 +39,7 @@ are simulated on their schematic netlists with estimated wire loads, and the
 logic is synthesisable SystemVerilog that runs as RTL in the benches and goes
 through the OpenROAD flow for sky130hd.
 
-The buffer amplifier is drawn in seven rows beside a channel of metal3 trunks.
+The buffer amplifier is drawn in eight rows beside a channel of metal3 trunks.
 Its input pair and mirror are interleaved units in common-centroid order with a
 dummy at each end, the pair has its own n-well tied to its tail, and the Miller
 capacitor is MIM over the pfet rows.

@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 # picture size in pixels, to suit each block's aspect
-BLOCKS = {"source_array": (1200, 420), "buffer_amp": (720, 610)}
+BLOCKS = {"source_array": (1200, 420), "buffer_amp": (300, 900)}
 LAYERS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 
 # metal and device layers only; the implants and well markers hide the devices at this size

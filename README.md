@@ -79,7 +79,7 @@ The source array above is rendered by `layout/render.py` from the layout that `m
 
 ![Buffer amplifier layout](doc/buffer_amp.png)
 
-The buffer amplifier, above, is drawn by `layout/buffer_amp.tcl` in seven rows beside a channel of metal3 trunks, one a net. Its input pair and mirror are four units a side in the order ABBA BAAB with a dummy at each end, so a gradient along the row leaves both sides alike, and the pair sits in its own n-well tied to its tail. The folding sinks and both cascode pairs are ABBA, and the 2.45 pF Miller capacitor is two MIM units over the pfet rows. Its own configuration, `signoff/buffer_amp.toml`, ends SIGNOFF PASS at commit 8496cbf: DRC in KLayout's deck and Magic's full rules, LVS, extraction, the phase margin at 20 pF on the block alone (77.8° at fast) and a planted layout fault (one inn-side pair unit's gate drawn to inp), which LVS catches. Every bench of the DAC now simulates the buffer extracted.
+The buffer amplifier, above, is drawn by `layout/buffer_amp.tcl` in eight rows beside a channel of metal3 trunks, one a net. Its input pair and mirror are four units a side in the order ABBA BAAB with a dummy at each end, so a gradient along the row leaves both sides alike, and the pair sits in its own n-well tied to its tail. The folding sinks and both cascode pairs are ABBA, the output pfet and nfet have rows of their own (6 fingers of W 48, one finger of W 160), and the 2.45 pF Miller capacitor is two MIM units over the pfet rows. Its own configuration, `signoff/buffer_amp.toml`, ends SIGNOFF PASS at commit d862cf0: DRC in KLayout's deck and Magic's full rules, LVS, extraction, the phase margin at 20 pF on the block alone (75.5° at fast) and a planted layout fault (one inn-side pair unit's gate drawn to inp), which LVS catches. Every bench of the DAC now simulates the buffer extracted.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the test mode and the tester's trim procedure, every row with its typical and worst figure, and the main curves.
 
