@@ -635,20 +635,27 @@ Test-mode reading of the one-unit source not settled
 Output buffer layout
 --------------------
 
-``layout/buffer_amp.tcl`` draws the buffer amplifier in seven rows, pfets above
+``layout/buffer_amp.tcl`` draws the buffer amplifier in eight rows, pfets above
 nfets, with a routing channel of one metal3 trunk a net on the left. Each row
 carries its nets in metal2 tracks over the diffusion and picks up its gates
 above the row, so no wire crosses another on the same layer. The input pair and
 the mirror are four units a side in the order ABBA BAAB with a dummy at each
 end, the sinks and both cascode pairs are ABBA, and the pair sits in its own
-n-well tied to ``tail``. The 2.45 pF Miller capacitor is two MIM units of 24.5
-by 25 µm over the pfet rows (the kit's MIM stops at 30 µm a side), and the
-nulling resistor lies under the lowest row. The block is 96 by 81 µm. Its own
-configuration, ``signoff/buffer_amp.toml``, passes DRC in KLayout's deck and
-Magic's full rules, LVS (23 devices, 6 ports) and extraction (1031 fF of
-wiring), and the phase margin on the block alone is 81.0, 83.8 and 77.8° at tt,
-slow and fast (``signoff run signoff/buffer_amp.toml``, ``buffer_alone``,
-commit 8496cbf).
+n-well tied to ``tail``. The output pfet (6 fingers of W 48) and the output
+nfet (one finger of W 160) each have a row of their own, the pfet at the top
+and the nfet at the bottom, with a tap on either side of the diffusion for the
+latch-up rules. The 2.45 pF Miller capacitor is two MIM units of 24.5 by 25 µm
+over the pfet rows (the kit's MIM stops at 30 µm a side), and the nulling
+resistor lies under the lowest row. The block is 94 by 288 µm, most of the
+height being the output nfet's one finger. Its own configuration,
+``signoff/buffer_amp.toml``, passes DRC in KLayout's deck and Magic's full
+rules, LVS (23 devices, 6 ports), extraction (1821 fF of wiring) and its
+planted fault, and the phase margin on the block alone is 78.9, 81.7 and
+75.5° at tt, slow and fast (``signoff run signoff/buffer_amp.toml``,
+``buffer_alone``, commit d862cf0). With the earlier 48 and 32 fingers of W 6
+and W 5 the block was 96 by 81 µm, with 1031 fF of wiring and 81.0, 83.8 and
+77.8° (commit 8496cbf). Most of the added wiring lies between ``vdd`` and
+``vss``, while ``out`` gained 79 fF and ``zero`` 35 fF.
 
 Output nfet shorted to its gate line
    The first extraction reported ``vss`` and ``out`` shorted. Tcl halved the
@@ -682,26 +689,26 @@ What the extraction moved
    extracted in both), without mismatch, at commit 9ef1a33. The schematic no
    longer carries the estimated wire loads, which the extraction replaces.
 
-   ====================  ===============  ======  =========  =========
-   Figure                Bench            Corner  Schematic  Extracted
-   ====================  ===============  ======  =========  =========
-   ``pm_deg``            ``buffer_loop``  tt      81.94°     80.81°
-   ``pm_deg``            ``buffer_loop``  fast    79.14°     78.11°
-   ``crossover255_mhz``  ``buffer_loop``  tt      1.547      1.513
-   ``loop_gain16_db``    ``buffer_loop``  tt      76.13      74.22
-   ``code16_error_mv``   ``buffer_loop``  fast    -0.079     -0.098
-   ``settle_us``         ``settling``     tt      0.634      0.647
-   ``settle_us``         ``settling``     slow    0.714      0.723
-   ``settle_fall_us``    ``settling``     tt      0.917      0.930
-   ``overshoot_mv``      ``settling``     slow    0.0000003  0
-   ``overshoot_mv``      ``settling``     tt      0          0
-   ``offset_mv``         ``linearity``    tt      -0.028     -0.033
-   ``offset_mv``         ``linearity``    slow    0.025      0.029
-   ``offset_mv``         ``linearity``    fast    -0.086     -0.103
-   ``buffer_fit_mv``     ``linearity``    tt      0.122      0.138
-   ``buffer_fit_mv``     ``linearity``    slow    0.055      0.060
-   ``buffer_fit_mv``     ``linearity``    fast    0.216      0.247
-   ====================  ===============  ======  =========  =========
+   ====================  ===============  ======  =========  =========  =========
+   Figure                Bench            Corner  Schematic  Extracted  Redrawn
+   ====================  ===============  ======  =========  =========  =========
+   ``pm_deg``            ``buffer_loop``  tt      81.94°     80.81°     78.71°
+   ``pm_deg``            ``buffer_loop``  fast    79.14°     78.11°     75.91°
+   ``crossover255_mhz``  ``buffer_loop``  tt      1.547      1.513      1.472
+   ``loop_gain16_db``    ``buffer_loop``  tt      76.13      74.22      74.81
+   ``code16_error_mv``   ``buffer_loop``  fast    -0.079     -0.098     -0.102
+   ``settle_us``         ``settling``     tt      0.634      0.647      0.619
+   ``settle_us``         ``settling``     slow    0.714      0.723      0.697
+   ``settle_fall_us``    ``settling``     tt      0.917      0.930      0.898
+   ``overshoot_mv``      ``settling``     slow    0.0000003  0          0.0000004
+   ``overshoot_mv``      ``settling``     tt      0          0          0
+   ``offset_mv``         ``linearity``    tt      -0.028     -0.033     -0.038
+   ``offset_mv``         ``linearity``    slow    0.025      0.029      0.025
+   ``offset_mv``         ``linearity``    fast    -0.086     -0.103     -0.110
+   ``buffer_fit_mv``     ``linearity``    tt      0.122      0.138      0.115
+   ``buffer_fit_mv``     ``linearity``    slow    0.055      0.060      0.046
+   ``buffer_fit_mv``     ``linearity``    fast    0.216      0.247      0.215
+   ====================  ===============  ======  =========  =========  =========
 
    The extracted buffer costs about 1° of phase margin at 20 pF and moves the
    crossover down by 2 to 3 %. Its code-16 loop gain falls by 1.3 to 1.9 dB, which
@@ -710,6 +717,13 @@ What the extraction moved
    31 µV at most, at the fast corner, against limits of ±20 mV and 1 mV. The
    runs are ``signoff sim`` with ``--out build/compare/...``, one bench and
    corner each, ``--samples 0`` for ``linearity``.
+
+   The last column has the layout with the output stage redrawn (6 pfet
+   fingers of W 48, one nfet finger of W 160), run the same way at commit
+   d862cf0. That commit also carries the merges since 9ef1a33, so this column
+   differs from the others by more than the layout. Every figure stays well
+   inside its limit. On the block alone the redrawn output stage costs about
+   2° of phase margin (``buffer_alone``, commits 8496cbf and d862cf0).
 
    With ``--schematic``, which puts the source array on its schematic as
    well, the buffer's figures agree with the schematic column above within
@@ -725,9 +739,69 @@ Slower operating point at the slow corner
    iterations against 1,741, while the transient took 1,547 against 1,565
    iterations at the same 700 time points. The extracted buffer has 151
    devices, one a finger, against the schematic's 24, and adds 640 equations
-   (9,488 against 8,848). At tt the same bench took 77 against 67 s. This is
-   not fixed. Wider fingers for the two output devices would halve their
-   count, but whether that eases the operating point has not been tried.
+   (9,488 against 8,848). At tt the same bench took 77 against 67 s. The
+   next entry has the cause and the fix.
+
+Operating point fell back to a transient op at the slow corner
+   With the output pfet and nfet drawn as 48 and 32 fingers, the DAC's
+   operating point at the slow corner failed dynamic gmin stepping, true gmin
+   stepping and source stepping, and ngspice fell back to a transient
+   operating point (``settling`` and all four analyses of ``buffer_loop``,
+   slow, commit 9e831aa). That point is not settled. In ``buffer_loop``
+   ``code16_error_mv`` read -18.6 mV against its ±1 mV limit, and ``settling``
+   took 148 s. The same kind of point taken by hand (6 and 4 fingers, below)
+   had ``out`` at 19.9 mV and ``zero`` at 14.7 mV, so the Miller capacitor was
+   still charging and the output had not reached its 37.5 mV.
+
+   The extraction gives every finger as its own device on ``out``. Redrawn as
+   6 fingers of W 48 and 4 of W 40 (commit f83a2bf), the operating point still
+   fell back the same way. We then replaced the output devices in the
+   extracted ``settling`` deck at slow by equal fingers of the same total
+   width and ran its operating point alone. Dynamic gmin stepping converged
+   with 1 pfet and 1 nfet finger, 6 and 1, and 1 and 4, and failed with 2 and
+   2, 6 and 2, 6 and 3, and 6 and 4. So the count alone is not the cause. In
+   that deck the operating point converged whenever one of the two output
+   devices was a single instance, and we have not found out why.
+
+   The output nfet is now one finger of W 160 and the pfet keeps its 6
+   fingers of W 48 (commit d862cf0). With it the operating point converges by
+   dynamic gmin stepping in ``settling`` and ``linearity`` at every corner and
+   in ``buffer_loop`` at tt and fast. The two code-255 analyses of
+   ``buffer_loop`` at slow still fall back to a transient op, but their point
+   has settled (``code255_error_mv`` 0.038 mV). Each run is
+   ``signoff sim signoff/krisetdac.toml BENCH --corner CORNER`` with its own
+   ``--out`` folder, and ``--samples 0`` for ``linearity``.
+
+   The table lists how each operating point was reached. A ``buffer_loop``
+   run solves four of them, two at code 16 and two at code 255. Run times are
+   wall time with another run beside it, so they only show the trend.
+
+   ===============  ======  =======  =================================  ========
+   Bench            Corner  Commit   Operating point                    Run time
+   ===============  ======  =======  =================================  ========
+   ``settling``     slow    9e831aa  transient op                       148 s
+   ``buffer_loop``  slow    9e831aa  transient op, all four             291 s
+   ``settling``     slow    f83a2bf  transient op                       130 s
+   ``buffer_loop``  slow    f83a2bf  transient op, all four             382 s
+   ``settling``     slow    d862cf0  dynamic gmin stepping              49 s
+   ``settling``     tt      d862cf0  dynamic gmin stepping              37 s
+   ``settling``     fast    d862cf0  dynamic gmin stepping              33 s
+   ``buffer_loop``  slow    d862cf0  gmin at code 16, transient op      205 s
+                                     at code 255
+   ``buffer_loop``  tt      d862cf0  dynamic gmin stepping, all four    52 s
+   ``buffer_loop``  fast    d862cf0  dynamic gmin stepping, all four    49 s
+   ``linearity``    slow    d862cf0  dynamic gmin stepping              222 s
+   ``linearity``    tt      d862cf0  dynamic gmin stepping              228 s
+   ``linearity``    fast    d862cf0  dynamic gmin stepping              261 s
+   ===============  ======  =======  =================================  ========
+
+   At commit d862cf0 ``code16_error_mv`` at slow reads 0.040 mV and every row
+   of the three benches is met. The ``buffer_loop`` run at 9e831aa took that
+   commit's buffer layout and schematic, the only files changed since, into a
+   later tree. By hand, the code-255 operating point of ``buffer_loop`` at slow
+   converged by dynamic gmin stepping with both output devices as one instance
+   each and failed with the drawn 6 and 1, so a one-finger pfet would be the
+   next step. That finger would be 288 µm long, and it is not drawn.
 
 Testbenches
 -----------
@@ -1201,8 +1275,8 @@ A pair unit's gate drawn to the other input
    unit, one of the inn side, to the inp line, so the inn side keeps three
    quarters of its width and inp gets the rest. LVS reports one more pfet
    than the schematic and the ``tail`` and folding nets unmatched, so the
-   fault is caught by ``lvs`` (``signoff run signoff/buffer_amp.toml``, commit
-   8496cbf).
+   fault is caught by ``lvs`` (``signoff run signoff/buffer_amp.toml``, commits
+   8496cbf and d862cf0).
 
 The ramp passes its target
    The logic fault compares the target with the level using ``>=`` instead of
