@@ -225,16 +225,11 @@ proc side_taps {kind net y w x1 offsets} {
 
 # Row 1: output pfet
 set y1 0.0
-set vdd_offsets {}
-set out_offsets {}
-for {set track 0} {$track < 24} {incr track} {
-    lappend vdd_offsets [expr {-141.0 + 12.0 * $track}]
-    lappend out_offsets [expr {-135.0 + 12.0 * $track}]
-}
-lassign [row $y1 pfet [list vdd $vdd_offsets out $out_offsets] {
-    {xout_p pfet 288 1 1 out vbp vdd top}
+set vdd_offsets {-21 -9 3 15}
+lassign [row $y1 pfet [list vdd $vdd_offsets out {-15 -3 9 21}] {
+    {xout_p pfet 48 1 6 out vbp vdd top}
 }] end1 top1 bottom1
-side_taps n vdd $y1 288 $end1 $vdd_offsets
+side_taps n vdd $y1 48 $end1 $vdd_offsets
 row_tap n vdd [expr {$top1 + 1.1}] $end1
 
 # Row 2: devices on vbp
@@ -342,7 +337,7 @@ row_tap p vss $bottom_tap $end8
 # N-wells: one for the vdd rows, one for the pair
 set right_edge [expr {max($end1, $end2, $end3, $end4, $end5, $end6, $end7, $end8) + 1.0}]
 rect nwell [expr {$row_x0 - 1.0}] $vdd_well_bottom $right_edge [expr {$top1 + 2.0}]
-rect nwell [expr {$row_x0 - 1.6}] [expr {$y1 - 144.5}] [expr {$end1 + 1.2}] [expr {$y1 + 144.5}]
+rect nwell [expr {$row_x0 - 1.6}] [expr {$y1 - 24.5}] [expr {$end1 + 1.2}] [expr {$y1 + 24.5}]
 rect nwell [expr {$row_x0 - 1.0}] [expr {$bottom5 - 0.8}] [expr {$end5 + 1.0}] [expr {$top5 + 2.0}]
 
 # Nulling resistor, turned to lie along the bottom
