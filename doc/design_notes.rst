@@ -793,6 +793,8 @@ Operating point fell back to a transient op at the slow corner
    ``linearity``    slow    d862cf0  dynamic gmin stepping              222 s
    ``linearity``    tt      d862cf0  dynamic gmin stepping              228 s
    ``linearity``    fast    d862cf0  dynamic gmin stepping              261 s
+   ``settling``     slow    b5b0d85  dynamic gmin stepping              64 s
+   ``buffer_loop``  slow    b5b0d85  dynamic gmin stepping, all four    108 s
    ===============  ======  =======  =================================  ========
 
    At commit d862cf0 ``code16_error_mv`` at slow reads 0.040 mV and every row
@@ -800,8 +802,13 @@ Operating point fell back to a transient op at the slow corner
    commit's buffer layout and schematic, the only files changed since, into a
    later tree. By hand, the code-255 operating point of ``buffer_loop`` at slow
    converged by dynamic gmin stepping with both output devices as one instance
-   each and failed with the drawn 6 and 1, so a one-finger pfet would be the
-   next step. That finger would be 288 µm long, and it is not drawn.
+   each and failed with the drawn 6 and 1. We drew the pfet as one finger of
+   W 288 as well (commit b5b0d85, DRC and LVS clean). All four operating
+   points of ``buffer_loop`` at slow then converged by dynamic gmin stepping,
+   with ``code255_error_mv`` at 0.037 mV and ``pm_deg`` at 79.8°, but the
+   block grew to 94 by 528 µm (49,875 against 27,204 µm²). That commit is
+   reverted, and the choice between the area and the one fallback is left to
+   the floorplan.
 
 Testbenches
 -----------

@@ -201,11 +201,12 @@ load buffer_amp -force
 # each in a row of its own. Drawn as 48 and 32 short fingers, or with several
 # fingers on both devices, they came out of the extraction as parallel devices
 # on out, and the DAC's operating point at the slow corner failed every stepping
-# method. It converges again once either device is a single one, and the nfet
-# is the shorter of the two. The fingers meet interleaved metal2 tracks every
-# 6 um (pfet) or 5 um (nfet) along their width, so no current runs far in
-# metal1. A tap on either side keeps the middle of the diffusion within the
-# 15 um of latch-up rules LU.2 and LU.3, which a tap above the row does not.
+# method. With the nfet as a single device, the shorter of the two to draw, it
+# converges again except at code 255 in the loop bench at slow. The fingers
+# meet interleaved metal2 tracks every 6 um (pfet) or 5 um (nfet) along their
+# width, so no current runs far in metal1. A tap on either side keeps the
+# middle of the diffusion within the 15 um of latch-up rules LU.2 and LU.3,
+# which a tap above the row does not.
 
 # taps beside a wide row, strapped to net by the row's own tracks
 proc side_taps {kind net y w x1 offsets} {
