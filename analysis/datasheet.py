@@ -546,7 +546,7 @@ def write_characteristics(run, rows, corners, path, shown_run):
         "no mismatch, or, for rows judged on mismatch samples only, the median of the tt samples. The worst figure is the",
         "one with the least margin to its limit over every corner and sample of the row, and it is given with the place",
         "where it fell. A row that has no figure in the run is shown as missing. The source says what was simulated:",
-        "the whole DAC with the source array extracted from its layout, a schematic, the logic's RTL, or its routed layout.",
+        "the whole DAC with its drawn blocks extracted from their layouts, a schematic, the logic's RTL, or its routed layout.",
         "",
         *corner_lines,
         "",

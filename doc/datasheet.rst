@@ -234,26 +234,25 @@ and ``ramping`` falls on the clock edge of the last step.
      - fast
      - Limit
    * - Slope error, worse direction
-     - -0.48 %
-     - -0.48 %
+     - -0.43 %
      - -0.42 %
+     - -0.26 %
      - ±2 %
    * - Largest step against the ramp's direction
-     - 0.108 mV
-     - 0.170 mV
-     - 0.042 mV
+     - 0.065 mV
+     - 0.105 mV
+     - 0.029 mV
      - 1.17 mV or less
    * - Output past the target at the ramp's end
      - 0.0001 mV
      - 0.0002 mV
-     - 0.0004 mV
+     - 0.0003 mV
      - 1.17 mV or less
 
-Every figure in the table comes from ``signoff sim signoff/krisetdac.toml ramp
---corner C`` at commit 8395944 for each corner, with the drawn source array
-extracted and no mismatch. The curve was drawn from the same three runs
-(``python3 -m analysis.datasheet RUN --curve ramp.png``, RUN holding the three
-corners' folders).
+Every figure in the table comes from the ``ramp`` bench in run K, the
+clean-clone sign-off at commit cb7cf62, with the source array and the buffer
+extracted and no mismatch. The curve was drawn from the same three runs by
+``make datasheet``.
 
 Supply rejection
 ----------------
@@ -311,7 +310,7 @@ pin has a filter of about 50 ns, so a low pulse of a few tens of nanoseconds
 is ignored. A longer pulse restarts the sequence: ``vout`` is clamped to 0 V
 and comes back up through the power-up hold. In the wake-up bench, pulses of
 0.1, 1 and 10 µs each took ``vout`` down to 0 V and back, never more than
-0.22 % above its final value (run I).
+0.23 % above its final value (run K).
 
 The detector also watches the supply while ``enable`` is high. A supply that
 falls back below the same trip of 5/2 of ``vref`` re-arms the timer, so a dip
@@ -332,18 +331,18 @@ before the bias core stops at about 1.41 V, and if the bias goes first the compa
      - 3.6 µA
    * - ``enable`` rising to ``vout`` within ½ LSB of code 128
      - 20.8 µs
-     - 25.5 µs
-     - 17.8 µs
+     - 25.6 µs
+     - 17.7 µs
    * - Supply at which a 1.20 V dip re-arms the hold
      - 1.47 V
      - 1.48 V
      - 1.46 V
 
-The figures come from run I, the clean-clone sign-off at commit 488087d, with
-the source array extracted and no mismatch. At the fast corner the power-down
+The figures come from run K, the clean-clone sign-off at commit cb7cf62, with
+the source array and the buffer extracted and no mismatch. At the fast corner the power-down
 current is leakage of the minimum-length logic at 105 °C. Most of the wake-up
 time is the amplifier pulling ``vbp`` down from ``vdd`` until the ladder
-settles (7.8, 10.1 and 6.1 µs after ``enable`` rises at tt, slow and fast), and
+settles (7.8, 10.2 and 6.2 µs after ``enable`` rises at tt, slow and fast), and
 the rest is the timer and the release of the first code.
 
 Test mode and trim

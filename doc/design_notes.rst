@@ -351,7 +351,10 @@ Gain after trim moved at the fast corner
    71.7° (``gain`` and ``bias_loop``, fast, commit a08c008, against run I).
    ``gain_mismatch`` on the five fast dies now spans -0.277 % to +0.216 %,
    against -0.5007 % at worst in run I (``model``, fast, 5 samples, commit
-   a08c008). No device was added, so the samples draw the same numbers.
+   a08c008). No device was added, so the samples draw the same numbers. In
+   run K, the clean-clone run of commit cb7cf62, ``gain_mismatch`` read
+   -0.304 % at worst over the fifteen dies (fast, sample 2) and ``gain_error``
+   -0.079 % (fast).
 
 Random offset of the reference amplifier drifts at slow
    The trim takes out the amplifier's random offset at 27 °C, but not its
@@ -1470,6 +1473,19 @@ and the machine otherwise idle, took 52 minutes and 372 processor-minutes.
      - 26
      - 43 to 121
      - 25
+
+In run K, the clean-clone run of commit cb7cf62 with the ramp bench and the
+drawn buffer amplifier, ``make check`` took 53 minutes and 374
+processor-minutes on an otherwise idle machine. The run folders' wall sums,
+which here are close to processor time, were 142 minutes for ``linearity``, 75
+for ``model``, 55 for ``startup``, 22 for ``gain``, 11 for ``wakeup``, 10 for
+the new ``ramp`` (3 runs of 196 s), 8 for ``brownout``, 6 each for
+``buffer_loop`` and the flow, and 29 for the other eleven benches together.
+The ramp bench spends about 2 of its 3.3 minutes a run on the operating point
+and the first microseconds of the logic through d_cosim. Run J, with the
+buffer on its schematic and no ramp bench, took 372 processor-minutes. The two
+totals differ by less than the ramp bench's 10 minutes, so whatever the drawn
+buffer costs is within the spread of these runs.
 
 The flow's share is about 3 minutes. The planted faults, the source array's
 configuration and the Python tests leave no run folders here, so the scaling
