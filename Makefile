@@ -40,19 +40,14 @@ circuits/source_array.spice: circuits/source_array.py
 circuits/trim_ladder.spice: circuits/trim_ladder.py
 	python3 $<
 
-# the drawn source array, from the kit's device generators in Magic
+# the drawn blocks, from the kit's device generators in Magic; each runs in a folder of
+# its own, because Magic would load another run's or a stale copy's cells of the same name
 layout: $(LAYOUT)
 
-build/layout/source_array.gds: layout/source_array.tcl
-	mkdir -p $(dir $@) && cd $(dir $@) && rm -f source_array.* unit.mag spare.mag dummy.mag
-	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
-	test -s $@
-
-# a stale buffer_amp.mag would be loaded in place of the new cell, so it goes first
-build/layout/buffer_amp.gds: layout/buffer_amp.tcl
-	mkdir -p $(dir $@) && cd $(dir $@) && rm -f buffer_amp.*
-	cd $(dir $@) && $(MAGIC) $(CURDIR)/$< > buffer_amp.log 2>&1 < /dev/null
-	test -s $@
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* $@ && mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	test -s build/layout/$*/$*.gds && mv build/layout/$*/$*.gds $@
 
 # the logic through the OpenROAD flow, and the picture of its routed layout
 flow:
