@@ -1,5 +1,5 @@
 # krisetdac output buffer amplifier
-# Run by `make layout` in build/layout, with Magic in batch and the sky130A rc file.
+# Run by `make layout` in build/layout/buffer_amp, with Magic in batch and the sky130A rc file.
 
 # Floorplan
 #

@@ -1,5 +1,5 @@
 # krisetdac source array: 16 reference and 255 source units with a dummy ring
-# Run by `make layout` in build/layout, with Magic in batch and the sky130A rc file.
+# Run by `make layout` in build/layout/source_array, with Magic in batch and the sky130A rc file.
 
 # Placement
 #
