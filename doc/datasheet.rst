@@ -371,9 +371,10 @@ at the reference step. The tester computes the trim code as follows.
    ``R_tap = 0.3 V / (I(0 V) - I(0.3 V)) - 16.8 Ω``, the bottom switch's
    nominal on-resistance being subtracted, and the unit current is the sum of
    the 19 source currents over 255. The output slope at trim code ``c`` is
-   ``2 (R_tap / 32) I_unit`` scaled by ``(1 + 0.005 (c - 16)) / (1 + 0.005
-   (c_read - 16))``, and the trim code is the one whose slope lies nearest
-   0.6 V / 256, clipped to 0 to 31.
+   ``2 (R_tap / 32) I_unit (1 + 0.005 (c - 16))``, whatever code the readings
+   were taken at, because ``R_tap`` falls and ``I_unit`` rises by the same
+   factor with the trim code. The trim code is the one whose slope lies
+   nearest 0.6 V / 256, clipped to 0 to 31.
 
 As an example, a die whose unit current reads 2 % low at code 16, with the tap
 at its nominal 192 kΩ, gets trim code 20. Test mode cannot read the
