@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/krisetdac_logic.vvp
 GENERATED := benches/stimulus.spice circuits/source_array.spice circuits/trim_ladder.spice
 SIM_RUN := build/signoff/krisetdac.sim.linearity/spec/linearity/tt
-LAYOUT := build/layout/source_array.gds build/layout/buffer_amp.gds
+LAYOUT := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all logic generated layout flow venv test sim check datasheet crossed yield clean
